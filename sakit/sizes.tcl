@@ -1,0 +1,109 @@
+namespace eval sakit::sizes {
+    # key {kind least greatest} for every size a cell takes
+    variable schema {
+        int1_pair {
+            finger_w      {real 0.15 20.0}
+            l             {real 0.13 10.0}
+            fingers       {int 8 400}
+            dummy_fingers {int 1 8}
+        }
+        int1_caparray {
+            unit_w {real 2.0 30.0}
+            unit_l {real 2.0 30.0}
+            cs     {int 1 64}
+            dac    {int 1 64}
+            ci     {int 1 128}
+        }
+    }
+}
+
+# Sizes are a dict of cells, each a dict of sizes. Lines that start with
+# '#' are comments. The file is parsed as data and never evaluated.
+proc sakit::sizes::read {path} {
+    if {![file readable $path]} {
+        sakit::fail "sizes = $path: cannot be read"
+    }
+    set channel [open $path]
+    set text [::read $channel]
+    close $channel
+    set kept {}
+    foreach line [split $text \n] {
+        if {![string match "#*" [string trimleft $line]]} {
+            lappend kept $line
+        }
+    }
+    set text [join $kept \n]
+    if {[catch {dict size $text}]} {
+        sakit::fail "sizes = $path: not a dict of cells"
+    }
+    sakit::sizes::check $text
+    return $text
+}
+
+proc sakit::sizes::check {sizes} {
+    variable schema
+    dict for {cell values} $sizes {
+        if {![dict exists $schema $cell]} {
+            sakit::fail "cell = $cell: unknown (cells: [join [dict keys $schema] {, }])"
+        }
+        if {[catch {dict size $values}]} {
+            sakit::fail "$cell = $values: not a dict of sizes"
+        }
+        set expected [dict get $schema $cell]
+        dict for {key value} $values {
+            if {![dict exists $expected $key]} {
+                sakit::fail "$cell.$key = $value: unknown key"
+            }
+        }
+        dict for {key rule} $expected {
+            if {![dict exists $values $key]} {
+                sakit::fail "$cell.$key = (missing): every size of $cell is needed"
+            }
+            lassign $rule kind least greatest
+            set value [dict get $values $key]
+            if {$kind eq "int"} {
+                set good [string is entier -strict $value]
+            } else {
+                set good [string is double -strict $value]
+            }
+            if {!$good} {
+                sakit::fail "$cell.$key = $value: not a number of kind $kind"
+            }
+            if {$value < $least || $value > $greatest} {
+                sakit::fail "$cell.$key = $value: out of range $least to $greatest"
+            }
+        }
+        sakit::sizes::rules $cell $values
+    }
+}
+
+# Rules between sizes that the range check cannot see
+proc sakit::sizes::rules {cell values} {
+    switch -- $cell {
+        int1_pair {
+            # ABBA in two rows puts each side in four equal units with a
+            # source at both ends, so every unit needs an even finger count.
+            set fingers [dict get $values fingers]
+            if {$fingers % 8 != 0} {
+                sakit::fail "int1_pair.fingers = $fingers: must be a multiple of 8 (four units of even fingers)"
+            }
+            # Finger widths off the 10 nm grid lose their contacts.
+            set width [dict get $values finger_w]
+            if {abs(round($width * 100) - $width * 100) > 1e-6} {
+                sakit::fail "int1_pair.finger_w = $width: must be on the 10 nm grid"
+            }
+        }
+    }
+}
+
+proc sakit::sizes::cells {sizes wanted} {
+    if {[llength $wanted] == 0} {
+        return [dict keys $sizes]
+    }
+    foreach cell $wanted {
+        if {![dict exists $sizes $cell]} {
+            sakit::fail "cell = $cell: not in the sizes file"
+        }
+    }
+    return $wanted
+}
