@@ -19,37 +19,32 @@ proc pin {name layer x0 y0 x1 y1} {
 # Generate a kit device once and keep its master cell; the first
 # instance is deleted so that masters can be placed by their origin.
 proc device_master {generator params} {
-    set top $::top_cell
-    set before [cellname list children $top]
     box 0um 0um 0um 0um
     magic::gencell $generator sakit_tmp_device {*}$params
-    set master ""
-    foreach child [cellname list children $top] {
-        if {$child ni $before} {
-            set master $child
-        }
-    }
-    if {$master eq ""} {
-        error "no master cell was made by $generator"
-    }
     select cell sakit_tmp_device
+    set master [instance list celldef]
     delete
     return $master
 }
 
-# Bounding box of one paint type in a master, in its own coordinates
+# Bounding box of one paint type in a master, relative to its origin.
+# A probe instance far from the drawing is measured and removed.
 proc layer_bbox {master layer} {
-    set top $::top_cell
-    load $master
-    select top cell
+    set far -500.0
+    place $master $far $far
+    set probe [instance list self]
+    expand
+    box [expr {$far - 100}]um [expr {$far - 100}]um [expr {$far + 100}]um [expr {$far + 100}]um
     select area $layer
     set bbox [select bbox]
     select clear
-    load $top
+    select cell $probe
+    delete
     if {[llength $bbox] != 4} {
         error "$master has no $layer"
     }
-    return $bbox
+    lassign $bbox x0 y0 x1 y1
+    return [list [expr {$x0 - $far}] [expr {$y0 - $far}] [expr {$x1 - $far}] [expr {$y1 - $far}]]
 }
 
 proc place {master x y} {

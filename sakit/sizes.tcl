@@ -2,7 +2,7 @@ namespace eval sakit::sizes {
     # key {kind least greatest} for every size a cell takes
     variable schema {
         int1_pair {
-            finger_w      {real 0.15 20.0}
+            finger_w      {real 2.0 20.0}
             l             {real 0.13 10.0}
             fingers       {int 8 400}
             dummy_fingers {int 1 8}
