@@ -20,5 +20,12 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl $(SIZES) $(wildcard sakit/*.tcl)
 build/spice/%.spice: xschem/%.sch layout/%.tcl $(SIZES) $(wildcard sakit/*.tcl)
 	$(SAKIT) netlist --sizes $(SIZES) $*
 
+test:
+	tests/stage build $(MAKE) all
+	tests/stage unit tclsh tests/all.tcl
+	tests/stage layout-check-tests $(PYTHON) tests/layout/run.py
+	tests/stage layout-check $(PYTHON) sakit/layout_check.py build/gds/int1_pair.gds
+	tests/stage signoff signoff run signoff/int1.toml
+
 clean:
 	rm -rf build

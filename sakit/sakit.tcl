@@ -1,9 +1,4 @@
 namespace eval sakit {
-    variable commands {
-        help    {sakit help}
-        layout  {sakit layout [--sizes FILE] [--kit NAME] [--out DIR] [CELL ...]}
-        netlist {sakit netlist [--sizes FILE] [--kit NAME] [--out DIR] [CELL ...]}
-    }
     variable usage {Sakit sizes and draws the first integrator of a delta-sigma modulator.
 
 Commands:
@@ -32,7 +27,6 @@ proc sakit::fail {message} {
 }
 
 proc sakit::main {root argv} {
-    variable usage
     if {[catch {sakit::dispatch $root $argv} result options]} {
         if {[lindex [dict get $options -errorcode] 0] eq "SAKIT"} {
             puts stderr "sakit: $result"
@@ -46,7 +40,6 @@ proc sakit::main {root argv} {
 
 proc sakit::dispatch {root argv} {
     variable usage
-    variable commands
     set command [lindex $argv 0]
     set args [lrange $argv 1 end]
     switch -- $command {
@@ -71,20 +64,20 @@ proc sakit::dispatch {root argv} {
     }
 }
 
-proc sakit::options {root args} {
+proc sakit::options {root words} {
     set settings [dict create \
         sizes [file join $root tests cases int1_first_cut.tcl] \
         kit ihp-sg13g2 \
         out build \
         cells {}]
-    while {[llength $args] > 0} {
-        set args [lassign $args word]
+    while {[llength $words] > 0} {
+        set words [lassign $words word]
         switch -glob -- $word {
             --sizes - --kit - --out {
-                if {[llength $args] == 0} {
-                    sakit::fail "option $word: needs a value"
+                if {[llength $words] == 0} {
+                    sakit::fail "option $word = (missing): needs a value"
                 }
-                set args [lassign $args value]
+                set words [lassign $words value]
                 dict set settings [string range $word 2 end] $value
             }
             -* {

@@ -1,0 +1,160 @@
+Design review
+=============
+
+Before any cell was designed, the plan in the Sakit architecture was given,
+with the specification and the locked limits, to readers who had taken no
+part in writing it. Their task was to break it. Each of them took one kind of
+fault (normal operation, limits and mode changes, the budgets) and worked
+concrete cases through the plan by hand at the worst corner, with real loads
+and parasitics. Only faults that came with a failing case were reported. There
+were nine, and the plan was changed for each of them. The fixes are in the
+Sakit architecture, in its sections System layer, Transistor layer and
+Verification. Equation numbers refer to Yamamoto, A Multi-bit Delta-Sigma
+Modulator with a Passband Tunable from DC to Half the Sampling Frequency.
+
+None of the tests or runs in the last column exists yet. Each one is held by
+the row of the pending list (``signoff/pending``) that is named beside it, and
+CI prints those rows until they are built. The table as a whole, with the runs
+that cover it, is held by ``sakit:review:design_review_table``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 31 7 29 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The loop sees linear incomplete settling only as a common scaling of
+       b1 and c1, which raises the in-band NTF by 1/(1 - e^(-t/τ)). A search
+       that allows 1 dB of SQNR loss therefore accepts τ ≈ 5.4 ns
+       (gm ≈ 0.8 mS), and the settle bench would then read about 37 ns
+       against the 10 ns row.
+     - High
+     - gm and the slew current are also solved from the row's own step
+       (c1 × 0.6 V to 0.1% in 10 ns at ss_hot, switch RC included) through
+       eq. 3.19 (section 3.10). The stricter result is used, and Sakit prints
+       which one governs.
+     - A test that the sized gm settles the row's step through eq. 3.19,
+       and the settle bench at every corner. Neither exists yet. They are
+       pending as ``sakit:system:slew_settling`` and
+       ``int1:spec:settling*``.
+   * - R2
+     - At 1.08 V, an output common mode fixed at 0.6 V with folding nodes
+       near 0.25 V leaves each output 0.23 V of travel (0.37 V to 0.84 V).
+       The differential swing is then 0.92 Vpp, and about 0.8 Vpp at 85 °C,
+       against the 1.0 Vpp row.
+     - High
+     - The folding nodes move down to about 0.15 V and every output device
+       is sized for its saturation voltage at 85 °C. VCM follows VDD/2 and
+       the references follow VCM. Sakit predicts the swing of each side at
+       1.08 V. The swing bench reads the open-loop incremental gain, because
+       the closed-loop gain hides a collapse until it reaches 1/β.
+     - The swing prediction test of the sizing step, and the swing bench at
+       ss_hot, ss_cold and sf_cold. Neither exists yet. They are pending as
+       ``sakit:sizing:int1`` and ``int1:spec:swing*``.
+   * - R3
+     - A switched-capacitor CMFB has no gain, so the output common mode is
+       off by the difference between VCMFB and the bias that refreshes its
+       capacitors, and the OTA had no pin for a matching bias. With VCM as
+       that bias, a drift of 1 mV/K puts the output near 0.67 V at sf_cold.
+       With a quarter of the sink current under CMFB control and a 2 µm²
+       replica, mismatch alone gives about 34 mV at 3σ against the ±20 mV
+       row.
+     - High
+     - int1_ota brings out a replica bias on VBCM for the refresh
+       capacitors. At least half of the sink current is under CMFB control
+       and each replica device is at least 20 µm². Sakit predicts the 3σ
+       error. A new locked row (cm_offset) bounds the error without mismatch
+       at every corner.
+     - The cm bench without mismatch at every corner and over 40 mismatch
+       samples at tt, and a test of the 3σ prediction. None exists yet. They
+       are pending as ``int1:spec:cm_offset*``, ``int1:spec:cm_error*`` and
+       ``sakit:sizing:int1``.
+   * - R4
+     - Each folding sink carried 0.7 mA under a 0.8 mA tail. A 0.2 V kick at
+       the phase-2 edge steers more than 95% of the tail into one folding
+       node. That cascode turns off and the NMOS booster saturates, which
+       adds 1 to 3 ns of recovery that eq. 3.19 does not model.
+     - High
+     - The tail is cut to 0.7 mA and each PMOS top source carries 0.4 mA, so
+       every sink carries 1.1 mA and the pair runs near gm/ID 17. Sakit
+       rejects a sizing in which a sink carries less than the tail. The
+       switch drives move to their own supply DVDD, and the supply row reads
+       VDD only.
+     - A sizing test with a sink just under the tail, and the settle and
+       supply benches. None exists yet. They are pending as
+       ``sakit:sizing:int1``, ``int1:spec:settling*`` and
+       ``int1:spec:supply_current*``.
+   * - R5
+     - The loads file was to carry the whole C_L, which already includes
+       Ci (1 - β) and the CMFB and compensation capacitors inside int1. The
+       settle bench would see 0.74 pF too much and read about 11 ns at
+       ss_hot. The table was also computed before the OTA input and
+       compensation capacitance were known. A min/max swap planted where the
+       loads file is written would pass a numpy check of the table alone.
+     - Medium
+     - The loads file holds only the capacitors outside the cell, for each
+       configuration. The table is recomputed from the sized devices and
+       iterated until gm moves by less than 1%, for at most 10 rounds. The
+       independent check reads both the table and the loads file, and the
+       swap fault is planted once in each.
+     - The independent numpy check and its two swap faults. Neither exists
+       yet. They are pending as ``sakit:proof:independent_numpy`` and
+       ``sakit:fault:load_minmax_swap``.
+   * - R6
+     - No corner put a slow PMOS at -40 °C, where the input pair and the
+       PMOS pair of the NMOS booster need the most gate voltage. Their \|VGS\|
+       rises by 60 to 125 mV across the temperature range, which is all of
+       the 80 mV of headroom at 1.08 V.
+     - Medium
+     - A locked corner ss_cold (ss, 1.08 V, -40 °C) is added. The gm/ID
+       tables cover every corner of the limits file, so ss_cold is swept as
+       well.
+     - Every corner-swept row at ss_cold, and the gm/ID tables there. None
+       exists yet. They are pending as ``int1:spec:dc_gain*``,
+       ``int1:spec:settling*``, ``int1:spec:swing*``,
+       ``int1:spec:phase_margin*``, ``int1:spec:supply_current*``,
+       ``int1:spec:cm_offset*`` and ``sakit:devices:gmid_tables``.
+   * - R7
+     - In hold at ff_cold with the capacitors at 0.9× (β 0.78, gm 7.4 mS,
+       0.46 pF of load), the loop crosses over at 2.0 GHz, close to the
+       folding-node pole near 2.4 GHz. The phase margin is about 50°
+       against the 60° row.
+     - Medium
+     - A compensation capacitor on each output is sized from this case for
+       at least 0.75 pF of total hold load. That capacitance is carried into
+       the phase-2 C_L/β before gm is chosen.
+     - The loop bench at ff_cold, and a sizing test of the hold load.
+       Neither exists yet. They are pending as
+       ``int1:spec:phase_margin*`` and ``sakit:sizing:int1``.
+   * - R8
+     - With Cs = 0.81 pF the switch noise 8kT/(OSR Cs) alone gives exactly
+       80 dB. The OTA's own noise sampled in phase 2 (about 4.3 kT/pF against
+       9.9 kT/pF for the switches) brings the total down to about 78 dB.
+     - Medium
+     - The OTA noise is added in the kT/C step (section 3.9). The target is
+       78 dB at 27 °C for the switches and the OTA together.
+     - A test of the noise sum against a hand calculation, and the noise
+       bench. Neither exists yet. The test is pending as
+       ``sakit:system:ktc``. The noise bench measures a stretch row, which
+       gates nothing, so no pending row holds it.
+   * - R9
+     - The gain and loop benches closed only the common-mode loop. At 85 dB,
+       26 µV of offset or 50 mΩ of extracted ground resistance drives an
+       output into a rail, so the extracted gain would be that of a
+       saturated stage. In hold the OTA inputs also float at DC.
+     - Medium
+     - Both benches close the differential loop at DC through a very large
+       inductor from each output to its input, and hold the input common
+       mode at VCMI the same way. The gain is read against the OTA's own
+       differential input.
+     - The gain and loop benches on the extracted netlist. Neither exists
+       yet. They are pending as ``int1:spec:dc_gain*`` and
+       ``int1:spec:phase_margin*``, and the extraction itself as
+       ``int1:pex:int1_ota``.
+
+Any later change to the architecture goes through the same review, and its
+findings are added to this table.

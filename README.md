@@ -1,0 +1,39 @@
+# Sakit
+
+Sakit is a sizing tool in Tcl for discrete-time delta-sigma front ends on IHP SG13G2 at 1.2 V. It follows the method of Yamamoto's thesis (A Multi-bit Delta-Sigma Modulator with a Passband Tunable from DC to Half the Sampling Frequency, chapters 3 and 4): the modulator specification gives the integrator requirements, and those give the transistors. The reference design is the first integrator of a second-order CRFF modulator with a 4-bit quantizer, clocked at 40 MHz with an OSR of 32.
+
+Today Sakit draws the first two cells of that integrator from a sizes dict and takes them through sign-off.
+
+| cell | what it is | first-cut sizes |
+|---|---|---|
+| int1_pair | PMOS input pair of the OTA, common-centroid (ABBA over BAAB) with a dummy at each row end, an ntap guard ring in its own N-well and a ptap ring outside | 48 fingers of 4 um at L = 0.13 um per side |
+| int1_caparray | one side's cap_cmim array: Cs, the 15 DAC units and Ci interleaved about a common centroid, with a ring of dummy units | 54 fF units, Cs 15, DAC 15 x 1, Ci 23 |
+
+The sizes are a first cut from the architecture's budget, kept in `tests/cases/int1_first_cut.tcl` until `sakit size` exists. The OTA (int1_ota) and the integrator (int1) are not drawn yet.
+
+## Use
+
+    make          # draw both cells and netlist their schematics into build/
+    make test     # unit tests, the layout check and the whole sign-off
+
+`make` runs `bin/sakit layout` (Magic with the kit's device generators writes `build/gds/CELL.gds`) and `bin/sakit netlist` (xschem netlists the schematic with the same sizes as literal values into `build/spice/CELL.spice`, which LVS reads). `bin/sakit help` lists the commands and options.
+
+## What it needs
+
+| tool | use |
+|---|---|
+| Tcl 8.6 with tcltest | Sakit and its tests |
+| Magic 8.3 | layout, with the kit's Magic technology |
+| xschem 3.4 | schematics and netlists |
+| netgen | LVS, run by `signoff` |
+| KLayout with its Python module (`$PYTHON_EXE`) | the kit's DRC deck, run by `signoff`, and our layout check |
+| ngspice 45 | benches, once they exist |
+| `signoff` | the project's sign-off command |
+
+PDK_ROOT must point at the folder that holds ihp-sg13g2.
+
+## Sign-off
+
+Sign-off is the `signoff` command, configured in `signoff/int1.toml`, which includes the locked limits in `signoff/int1.limits.toml`. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints. That list holds every row, cell and view of the specification that is not built or not met yet.
+
+Our own layout check (`sakit/layout_check.py`) confirms that the input pair's guard ring is closed around it, that the centroids of its two devices coincide within 10 nm and that every row ends in a dummy.
