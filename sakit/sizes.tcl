@@ -93,6 +93,16 @@ proc sakit::sizes::rules {cell values} {
                 sakit::fail "int1_pair.finger_w = $width: must be on the 10 nm grid"
             }
         }
+        int1_caparray {
+            # Units are drawn about their centres, so each side must be on
+            # the 10 nm grid to keep both edges on the 5 nm grid.
+            foreach key {unit_w unit_l} {
+                set value [dict get $values $key]
+                if {abs(round($value * 100) - $value * 100) > 1e-6} {
+                    sakit::fail "int1_caparray.$key = $value: must be on the 10 nm grid"
+                }
+            }
+        }
     }
 }
 
