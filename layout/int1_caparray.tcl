@@ -1,0 +1,749 @@
+# Capacitor array of one integrator side: Cs, DAC units and Ci on cap_cmim
+
+# Drawing rules of the array (um)
+set caparray_rules {
+    plate_margin 0.6
+    column_space 0.6
+    channel 1.2
+    track_width 0.4
+    track_space 0.8
+    via_width 0.2
+    via_length 0.61
+    pad_margin 0.05
+    overlap 0.1
+    stack_via 1.9
+    strap_width 2.4
+    trunk_space 0.6
+    strip_width 1.6
+    topvia_clearance 1.2
+    topvia_size 0.62
+    bus_width 1.0
+    bus_space 0.6
+    bus_clearance 1.0
+    pin_length 1.0
+}
+
+proc caparray_rule {name} {
+    return [dict get $::caparray_rules $name]
+}
+
+proc caparray_size {sizes key kind} {
+    if {![dict exists $sizes $key]} {
+        error "int1_caparray.$key = (missing): the capacitor array needs it"
+    }
+    set value [dict get $sizes $key]
+    if {$kind eq "int"} {
+        set good [expr {[string is entier -strict $value] && $value >= 1}]
+    } else {
+        set good [expr {[string is double -strict $value] && $value > 0}]
+    }
+    if {!$good} {
+        error "int1_caparray.$key = $value: not a positive number of kind $kind"
+    }
+    return $value
+}
+
+# Core grid: the smallest ring-included array whose sides stay within 1:3,
+# taking an odd side wherever a group count is odd, because a group of odd
+# count can only be centred exactly along an odd side.
+proc caparray_core {counts} {
+    set total [tcl::mathop::+ {*}$counts]
+    set best {}
+    for {set rows 1} {$rows * $rows <= $total} {incr rows} {
+        set columns [expr {($total + $rows - 1) / $rows}]
+        if {$columns > 3 * $rows} {
+            continue
+        }
+        set exact 1
+        foreach side [list $columns $rows] {
+            if {$side % 2 == 0} {
+                foreach count $counts {
+                    if {$count % 2 != 0} {
+                        set exact 0
+                    }
+                }
+            }
+        }
+        set key [list [expr {!$exact}] [expr {($columns + 2) * ($rows + 2)}] [expr {$columns - $rows}]]
+        if {$best eq "" || [caparray_before $key [lindex $best 0]]} {
+            set best [list $key $columns $rows]
+        }
+    }
+    return [lrange $best 1 2]
+}
+
+proc caparray_before {first second} {
+    foreach a $first b $second {
+        if {$a < $b} {
+            return 1
+        }
+        if {$a > $b} {
+            return 0
+        }
+    }
+    return 0
+}
+
+# Neighbours of core cell k, diagonals included, already in group g
+proc caparray_alike {group columns rows k g} {
+    set i [expr {$k % $columns}]
+    set j [expr {$k / $columns}]
+    set alike 0
+    foreach {di dj} {-1 0 1 0 0 -1 0 1 -1 -1 -1 1 1 -1 1 1} {
+        set ni [expr {$i + $di}]
+        set nj [expr {$j + $dj}]
+        if {$ni >= 0 && $nj >= 0 && $ni < $columns && $nj < $rows && [lindex $group [expr {$nj * $columns + $ni}]] eq $g} {
+            incr alike
+        }
+    }
+    return $alike
+}
+
+# An odd filler count keeps a zero sum only through three boundary cells
+# whose coordinates add up to zero, where the grid has them.
+proc caparray_filler_triple {group candidates xs ys} {
+    set free {}
+    foreach k $candidates {
+        if {[lindex $group $k] eq ""} {
+            lappend free $k
+            set at([lindex $xs $k],[lindex $ys $k]) $k
+        }
+    }
+    foreach p $free {
+        foreach q $free {
+            if {$q <= $p} {
+                continue
+            }
+            set x [expr {-[lindex $xs $p] - [lindex $xs $q]}]
+            set y [expr {-[lindex $ys $p] - [lindex $ys $q]}]
+            if {[info exists at($x,$y)] && $at($x,$y) > $q} {
+                foreach k [list $p $q $at($x,$y)] {
+                    lset group $k filler
+                }
+                return [list 1 $group]
+            }
+        }
+    }
+    return [list 0 $group]
+}
+
+proc caparray_centroid_cost {sums counts} {
+    set cost 0.0
+    foreach {x y} $sums count $counts {
+        set cost [expr {$cost + ($x * $x + $y * $y) / double($count * $count)}]
+    }
+    return $cost
+}
+
+# Groups 0, 1 and 2 (Cs, DAC, Ci) are dealt over the core cells that the
+# fillers leave, then swapped towards a common centroid. Core cell k is
+# column k % columns of row k / columns, and it pairs with its mirror
+# cells-1-k about the centre. Coordinates are doubled so sums stay integer.
+proc caparray_assign {group counts columns rows xs ys edge restrict} {
+    set cells [llength $group]
+
+    # DAC units stay off the core boundary and away from fillers where the
+    # interior has room. A neighbour's top plate adds about 0.05 fF to a
+    # unit's own capacitance, so only units with active neighbours all round
+    # match each other.
+    set inner {}
+    for {set k 0} {$k < $cells} {incr k} {
+        set i [expr {$k % $columns}]
+        set j [expr {$k / $columns}]
+        set good [expr {![lindex $edge $k]}]
+        foreach {di dj} {-1 -1 -1 0 -1 1 0 -1 0 1 1 -1 1 0 1 1} {
+            set ni [expr {$i + $di}]
+            set nj [expr {$j + $dj}]
+            if {$ni >= 0 && $nj >= 0 && $ni < $columns && $nj < $rows && [lindex $group [expr {$nj * $columns + $ni}]] eq "filler"} {
+                set good 0
+            }
+        }
+        lappend inner $good
+    }
+    if {!$restrict || [tcl::mathop::+ {*}$inner] < [lindex $counts 1]} {
+        set inner [lrepeat $cells 1]
+    }
+
+    # Mirror pairs and single cells
+    set pairs {}
+    set singles {}
+    for {set k 0} {$k < $cells} {incr k} {
+        set mirror [expr {$cells - 1 - $k}]
+        if {[lindex $group $k] ne "" || ($k > $mirror && [lindex $group $mirror] eq "")} {
+            continue
+        }
+        if {$k == $mirror || [lindex $group $mirror] ne ""} {
+            lappend singles $k
+        } else {
+            lappend pairs $k
+        }
+    }
+    set ordered {}
+    foreach k $singles {
+        lappend ordered [list [expr {abs([lindex $xs $k]) + abs([lindex $ys $k])}] $k]
+    }
+    set singles {}
+    foreach item [lsort -integer -index 0 $ordered] {
+        lappend singles [lindex $item 1]
+    }
+
+    # Singles go to the odd groups, largest first, and any spare singles two at a time
+    set need $counts
+    set by_size [lsort -integer -decreasing -indices $counts]
+    set odd {}
+    foreach g $by_size {
+        if {[lindex $counts $g] % 2 != 0} {
+            lappend odd $g
+        }
+    }
+    set waiting {}
+    foreach g $odd {
+        set taken -1
+        foreach k $singles {
+            if {$g != 1 || [lindex $inner $k]} {
+                set taken $k
+                break
+            }
+        }
+        if {$taken >= 0} {
+            set singles [lsearch -all -inline -not -exact $singles $taken]
+            lset group $taken $g
+            lset need $g [expr {[lindex $need $g] - 1}]
+        } else {
+            lappend waiting $g
+        }
+    }
+    while {[llength $singles] >= 2} {
+        set placed 0
+        foreach g $by_size {
+            lassign $singles k1 k2
+            if {[llength $singles] >= 2 && [lindex $need $g] >= 2 && ($g != 1 || ([lindex $inner $k1] && [lindex $inner $k2]))} {
+                set singles [lrange $singles 2 end]
+                lset group $k1 $g
+                lset group $k2 $g
+                lset need $g [expr {[lindex $need $g] - 2}]
+                set placed 1
+            }
+        }
+        if {!$placed} {
+            return -code error -errorcode {CAPARRAY PLAN} "single cells left over"
+        }
+    }
+
+    # Pairs dealt in raster order by largest remaining share, less a
+    # penalty for each neighbour already in the same group. Without the
+    # penalty a share pattern that divides the row length makes stripes.
+    set quota {}
+    foreach g {0 1 2} {
+        set n [lindex $need $g]
+        if {$g in $waiting} {
+            incr n -1
+        }
+        lappend quota [expr {$n / 2}]
+    }
+    lappend quota [expr {[llength $waiting] / 2}]
+    set steps [llength $pairs]
+    if {[tcl::mathop::+ {*}$quota] != $steps} {
+        return -code error -errorcode {CAPARRAY PLAN} "pairs do not add up"
+    }
+    set inner_left 0
+    foreach k $pairs {
+        incr inner_left [expr {[lindex $inner $k] && [lindex $inner [expr {$cells - 1 - $k}]]}]
+    }
+    set dealt {0 0 0 0}
+    set step 0
+    foreach k $pairs {
+        incr step
+        set choice -1
+        set best_share 0.0
+        set mirror [expr {$cells - 1 - $k}]
+        set inner_pair [expr {[lindex $inner $k] && [lindex $inner $mirror]}]
+        set inner_needed [expr {[lindex $quota 1] - [lindex $dealt 1]}]
+        if {1 in $waiting} {
+            incr inner_needed [expr {[lindex $quota 3] - [lindex $dealt 3]}]
+        }
+        foreach g {0 1 2 3} {
+            if {[lindex $dealt $g] >= [lindex $quota $g]} {
+                continue
+            }
+            set wants_inner [expr {$g == 1 || ($g == 3 && 1 in $waiting)}]
+            if {($wants_inner && !$inner_pair) || (!$wants_inner && $inner_pair && $inner_needed >= $inner_left)} {
+                continue
+            }
+            set share [expr {[lindex $quota $g] * double($step) / $steps - [lindex $dealt $g]}]
+            if {$g == 3} {
+                set alike [expr {[caparray_alike $group $columns $rows $k [lindex $waiting 0]] \
+                    + [caparray_alike $group $columns $rows $mirror [lindex $waiting 1]]}]
+            } else {
+                set alike [expr {[caparray_alike $group $columns $rows $k $g] \
+                    + [caparray_alike $group $columns $rows $mirror $g]}]
+            }
+            set share [expr {$share - 0.15 * $alike}]
+            if {$choice < 0 || $share > $best_share + 1e-9} {
+                set choice $g
+                set best_share $share
+            }
+        }
+        if {$choice < 0} {
+            return -code error -errorcode {CAPARRAY PLAN} "no inner cell left"
+        }
+        incr inner_left -$inner_pair
+        lset dealt $choice [expr {[lindex $dealt $choice] + 1}]
+        if {$choice == 3} {
+            set waiting [lassign $waiting first second]
+            lset group $k $first
+            lset group $mirror $second
+        } else {
+            lset group $k $choice
+            lset group $mirror $choice
+        }
+    }
+
+    if {"" in $group} {
+        return -code error -errorcode {CAPARRAY PLAN} "cells left empty"
+    }
+
+    # Swaps that bring every centroid closer to the centre
+    set sums {0 0 0 0 0 0}
+    for {set k 0} {$k < $cells} {incr k} {
+        set g [lindex $group $k]
+        if {$g ne "filler"} {
+            lset sums [expr {2 * $g}] [expr {[lindex $sums [expr {2 * $g}]] + [lindex $xs $k]}]
+            lset sums [expr {2 * $g + 1}] [expr {[lindex $sums [expr {2 * $g + 1}]] + [lindex $ys $k]}]
+        }
+    }
+    set swaps 0
+    for {set round 0} {$round < 4 * $cells} {incr round} {
+        set cost [caparray_centroid_cost $sums $counts]
+        if {$cost < 1e-12} {
+            break
+        }
+        set best {}
+        for {set u 0} {$u < $cells} {incr u} {
+            set a [lindex $group $u]
+            for {set v [expr {$u + 1}]} {$v < $cells} {incr v} {
+                set b [lindex $group $v]
+                if {$a eq $b} {
+                    continue
+                }
+                if {($a eq "filler" || $b eq "filler") && (![lindex $edge $u] || ![lindex $edge $v])} {
+                    continue
+                }
+                if {($a eq "1" && ![lindex $inner $v]) || ($b eq "1" && ![lindex $inner $u])} {
+                    continue
+                }
+                set dx [expr {[lindex $xs $v] - [lindex $xs $u]}]
+                set dy [expr {[lindex $ys $v] - [lindex $ys $u]}]
+                set trial $sums
+                if {$a ne "filler"} {
+                    lset trial [expr {2 * $a}] [expr {[lindex $trial [expr {2 * $a}]] + $dx}]
+                    lset trial [expr {2 * $a + 1}] [expr {[lindex $trial [expr {2 * $a + 1}]] + $dy}]
+                }
+                if {$b ne "filler"} {
+                    lset trial [expr {2 * $b}] [expr {[lindex $trial [expr {2 * $b}]] - $dx}]
+                    lset trial [expr {2 * $b + 1}] [expr {[lindex $trial [expr {2 * $b + 1}]] - $dy}]
+                }
+                set key [list [format %.9f [caparray_centroid_cost $trial $counts]] [expr {abs($dx) + abs($dy)}]]
+                if {[lindex $key 0] < $cost - 1e-9 && ($best eq "" || [caparray_before $key [lindex $best 0]])} {
+                    set best [list $key $u $v $trial]
+                }
+            }
+        }
+        if {$best eq ""} {
+            break
+        }
+        lassign $best key u v sums
+        set a [lindex $group $u]
+        lset group $u [lindex $group $v]
+        lset group $v $a
+        incr swaps
+    }
+
+    return [list $group $sums $swaps [expr {[tcl::mathop::+ {*}$inner] < $cells}]]
+}
+
+proc caparray_plan {sizes} {
+    set unit_w [caparray_size $sizes unit_w real]
+    set unit_l [caparray_size $sizes unit_l real]
+    set names {cs dac ci}
+    set counts {}
+    foreach name $names {
+        lappend counts [caparray_size $sizes $name int]
+    }
+    lassign [caparray_core $counts] columns rows
+    set cells [expr {$columns * $rows}]
+    set total [tcl::mathop::+ {*}$counts]
+    set fillers [expr {$cells - $total}]
+
+    for {set k 0} {$k < $cells} {incr k} {
+        set i [expr {$k % $columns}]
+        set j [expr {$k / $columns}]
+        lappend xs [expr {2 * $i - ($columns - 1)}]
+        lappend ys [expr {2 * $j - ($rows - 1)}]
+        lappend edge [expr {$i == 0 || $j == 0 || $i == $columns - 1 || $j == $rows - 1}]
+    }
+
+    # Fillers sit on the core boundary, next to the ring that ties them to VSS
+    set group [lrepeat $cells ""]
+    set candidates [list 0 [expr {$cells - 1}] [expr {$columns - 1}] [expr {$cells - $columns}]]
+    for {set k 0} {$k < $cells} {incr k} {
+        if {[lindex $edge $k] && $k ni $candidates} {
+            lappend candidates $k
+        }
+    }
+    set left $fillers
+    if {$left % 2 != 0 && $left >= 3} {
+        lassign [caparray_filler_triple $group $candidates $xs $ys] found group
+        if {$found} {
+            incr left -3
+        }
+    }
+    foreach k $candidates {
+        set mirror [expr {$cells - 1 - $k}]
+        if {$left >= 2 && $mirror != $k && [lindex $group $k] eq "" && [lindex $group $mirror] eq ""} {
+            lset group $k filler
+            lset group $mirror filler
+            incr left -2
+        }
+    }
+    foreach k $candidates {
+        if {$left > 0 && [lindex $group $k] eq ""} {
+            lset group $k filler
+            incr left -1
+        }
+    }
+    if {$left > 0} {
+        error "int1_caparray = $sizes: no room on the core boundary for $fillers fillers"
+    }
+
+    # Without room for every DAC unit inside, the DAC may use boundary cells
+    foreach restrict {1 0} {
+        if {![catch {caparray_assign $group $counts $columns $rows $xs $ys $edge $restrict} result options]} {
+            break
+        }
+        if {[dict get $options -errorcode] ne {CAPARRAY PLAN} || !$restrict} {
+            return -options $options $result
+        }
+    }
+    lassign $result group sums swaps dac_inner
+
+    # DAC units numbered so that every thermometer prefix stays near the centre
+    set dac_cells {}
+    for {set k 0} {$k < $cells} {incr k} {
+        if {[lindex $group $k] eq "1"} {
+            lappend dac_cells $k
+        }
+    }
+    set order {}
+    set sum_x 0
+    set sum_y 0
+    while {[llength $dac_cells] > 0} {
+        set pick {}
+        foreach k $dac_cells {
+            set trial_x [expr {$sum_x + [lindex $xs $k]}]
+            set trial_y [expr {$sum_y + [lindex $ys $k]}]
+            set key [list [expr {$trial_x * $trial_x + $trial_y * $trial_y}] [expr {abs([lindex $xs $k]) + abs([lindex $ys $k])}]]
+            if {$pick eq "" || [caparray_before $key [lindex $pick 0]]} {
+                set pick [list $key $k]
+            }
+        }
+        set k [lindex $pick 1]
+        lappend order $k
+        set sum_x [expr {$sum_x + [lindex $xs $k]}]
+        set sum_y [expr {$sum_y + [lindex $ys $k]}]
+        set dac_cells [lsearch -all -inline -not -exact $dac_cells $k]
+    }
+
+    # Full grid with the dummy ring, bottom row first
+    set codes {S D I}
+    set grid {}
+    for {set j -1} {$j <= $rows} {incr j} {
+        set line {}
+        for {set i -1} {$i <= $columns} {incr i} {
+            if {$i < 0 || $j < 0 || $i >= $columns || $j >= $rows} {
+                lappend line R
+                continue
+            }
+            set k [expr {$j * $columns + $i}]
+            set g [lindex $group $k]
+            if {$g eq "filler"} {
+                lappend line F
+            } elseif {$g == 1} {
+                lappend line D[lsearch -exact $order $k]
+            } else {
+                lappend line [lindex $codes $g]
+            }
+        }
+        lappend grid $line
+    }
+
+    # Bottom-plate tracks, one for each net in a column
+    set tracks {}
+    set widest 1
+    for {set i 0} {$i < $columns} {incr i} {
+        set nets {}
+        for {set j 0} {$j < $rows} {incr j} {
+            set net [caparray_net [lindex $grid [expr {$j + 1}] [expr {$i + 1}]]]
+            if {$net ne "" && $net ni $nets} {
+                lappend nets $net
+            }
+        }
+        set nets [lsort -command caparray_net_order $nets]
+        lappend tracks $nets
+        if {[llength $nets] > $widest} {
+            set widest [llength $nets]
+        }
+    }
+
+    # Pitches
+    set plate_w [expr {$unit_w + 2 * [caparray_rule plate_margin]}]
+    set plate_l [expr {$unit_l + 2 * [caparray_rule plate_margin]}]
+    set track_pitch [expr {[caparray_rule track_width] + [caparray_rule track_space]}]
+    set pitch_x [expr {max($plate_w + [caparray_rule column_space], $widest * $track_pitch)}]
+    set pitch_x [expr {ceil($pitch_x * 100 - 1e-6) / 100.0}]
+    set pitch_y [expr {$plate_l + [caparray_rule channel]}]
+
+    set offsets {}
+    foreach name $names g {0 1 2} {
+        set count [lindex $counts $g]
+        set dx [expr {[lindex $sums [expr {2 * $g}]] / 2.0 / $count * $pitch_x}]
+        set dy [expr {[lindex $sums [expr {2 * $g + 1}]] / 2.0 / $count * $pitch_y}]
+        dict set offsets $name [list $dx $dy]
+    }
+
+    return [dict create \
+        unit_w $unit_w unit_l $unit_l cs [lindex $counts 0] dac [lindex $counts 1] ci [lindex $counts 2] \
+        core_columns $columns core_rows $rows fillers $fillers swaps $swaps dac_inner $dac_inner \
+        columns [expr {$columns + 2}] rows [expr {$rows + 2}] \
+        plate_w $plate_w plate_l $plate_l pitch_x $pitch_x pitch_y $pitch_y \
+        grid $grid tracks $tracks offsets $offsets]
+}
+
+proc caparray_net {code} {
+    switch -glob -- $code {
+        S {return BS}
+        I {return BI}
+        D* {return BD[string range $code 1 end]}
+        default {return ""}
+    }
+}
+
+proc caparray_net_order {first second} {
+    set rank {BS 0 BI 1}
+    set a [expr {[dict exists $rank $first] ? [dict get $rank $first] : 2 + [string range $first 2 end]}]
+    set b [expr {[dict exists $rank $second] ? [dict get $rank $second] : 2 + [string range $second 2 end]}]
+    return [expr {$a - $b}]
+}
+
+# Printable summary of a plan, top row first
+proc caparray_describe {plan} {
+    set lines {}
+    foreach line [lreverse [dict get $plan grid]] {
+        set cells {}
+        foreach code $line {
+            lappend cells [format %-4s $code]
+        }
+        lappend lines [string trimright [join $cells ""]]
+    }
+    lappend lines [format "core %d x %d, %d fillers, pitch %.2f x %.2f um" \
+        [dict get $plan core_columns] [dict get $plan core_rows] [dict get $plan fillers] \
+        [dict get $plan pitch_x] [dict get $plan pitch_y]]
+    dict for {name offset} [dict get $plan offsets] {
+        lassign $offset dx dy
+        lappend lines [format "%-3s centroid offset dx %+.4f um, dy %+.4f um" $name $dx $dy]
+    }
+    return [join $lines \n]
+}
+
+proc params_int1_caparray {sizes} {
+    set plan [caparray_plan $sizes]
+    set w [format %ge-6 [dict get $plan unit_w]]
+    set l [format %ge-6 [dict get $plan unit_l]]
+    set last [expr {[dict get $plan dac] - 1}]
+    return [dict create \
+        CS [list w $w l $l m [dict get $plan cs]] \
+        CI [list w $w l $l m [dict get $plan ci]] \
+        CD\[14..0\] [list name CD\[$last..0\] w $w l $l m 1] \
+        PBD [list lab BD\[$last..0\]]]
+}
+
+# Magic drawing
+
+proc draw_int1_caparray {sizes} {
+    set plan [caparray_plan $sizes]
+    puts [caparray_describe $plan]
+    dict with plan {}
+
+    set master [device_master sg13g2::cap_cmim [list w $unit_w l $unit_l doports 0]]
+    lassign [layer_bbox $master m5] x0 y0 x1 y1
+    if {abs(($x1 - $x0) - $plate_w) > 0.001 || abs(($y1 - $y0) - $plate_l) > 0.001} {
+        error "cap_cmim plate is [expr {$x1 - $x0}] x [expr {$y1 - $y0}] um, the plan expects $plate_w x $plate_l"
+    }
+    lassign [layer_bbox $master mimcc] x0 y0 x1 y1
+    set stack [expr {[caparray_rule stack_via] / 2.0}]
+    set contact_half_w [expr {max(($x1 - $x0) / 2.0, $stack)}]
+    set contact_half_l [expr {max(($y1 - $y0) / 2.0, $stack)}]
+    set widen [expr {($x1 - $x0) / 2.0 < $stack || ($y1 - $y0) / 2.0 < $stack}]
+
+    # layer_bbox leaves the box in the master, where getcell would refuse it
+    box 0um 0um 0um 0um
+
+    set half_w [expr {$plate_w / 2.0}]
+    set half_l [expr {$plate_l / 2.0}]
+    set overlap [caparray_rule overlap]
+    set pad [caparray_rule pad_margin]
+
+    # Unit centres
+    for {set i 0} {$i < $columns} {incr i} {
+        lappend centre_x [snap [expr {($i - ($columns - 1) / 2.0) * $pitch_x}]]
+    }
+    for {set j 0} {$j < $rows} {incr j} {
+        lappend centre_y [snap [expr {($j - ($rows - 1) / 2.0) * $pitch_y}]]
+    }
+
+    # Units, dummies included. Small units get a wider top plate, because
+    # their MIM contact is narrower than TopMetal1 and the TopVia2 landing.
+    for {set j 0} {$j < $rows} {incr j} {
+        for {set i 0} {$i < $columns} {incr i} {
+            set x [lindex $centre_x $i]
+            set y [lindex $centre_y $j]
+            place $master $x $y
+            if {$widen} {
+                rect m6 [expr {$x - $contact_half_w}] [expr {$y - $contact_half_l}] \
+                    [expr {$x + $contact_half_w}] [expr {$y + $contact_half_l}]
+            }
+        }
+    }
+
+    # Dummies merged whole on both plates, so the ring has no notches
+    for {set j 0} {$j < $rows} {incr j} {
+        for {set i 0} {$i < $columns} {incr i} {
+            set dummy($i,$j) [expr {[lindex $grid $j $i] in {R F}}]
+        }
+    }
+    for {set j 0} {$j < $rows} {incr j} {
+        for {set i 0} {$i < $columns} {incr i} {
+            if {!$dummy($i,$j)} {
+                continue
+            }
+            set x [lindex $centre_x $i]
+            set y [lindex $centre_y $j]
+            if {$i + 1 < $columns && $dummy([expr {$i + 1}],$j)} {
+                set next [lindex $centre_x [expr {$i + 1}]]
+                rect m6 [expr {$x + $contact_half_w - $overlap}] [expr {$y - $contact_half_l}] \
+                    [expr {$next - $contact_half_w + $overlap}] [expr {$y + $contact_half_l}]
+                rect m5 [expr {$x + $half_w - $overlap}] [expr {$y - $half_l}] \
+                    [expr {$next - $half_w + $overlap}] [expr {$y + $half_l}]
+            }
+            if {$j + 1 < $rows && $dummy($i,[expr {$j + 1}])} {
+                set next [lindex $centre_y [expr {$j + 1}]]
+                rect m6 [expr {$x - $contact_half_w}] [expr {$y + $contact_half_l - $overlap}] \
+                    [expr {$x + $contact_half_w}] [expr {$next - $contact_half_l + $overlap}]
+                rect m5 [expr {$x - $half_w}] [expr {$y + $half_l - $overlap}] \
+                    [expr {$x + $half_w}] [expr {$next - $half_l + $overlap}]
+            }
+        }
+    }
+
+    # Top plates reach TOP through TopVia2 and TopMetal2 straps along the
+    # rows. TopMetal1 bridges would each add about 0.1 fF from TOP to the
+    # unit's own bottom plate, and edge units would have fewer of them.
+    set strap [expr {[caparray_rule strap_width] / 2.0}]
+    set trunk_left [expr {[lindex $centre_x end] + $half_w + [caparray_rule trunk_space]}]
+    set trunk_right [expr {$trunk_left + [caparray_rule strap_width]}]
+    for {set j 1} {$j < $rows - 1} {incr j} {
+        set y [lindex $centre_y $j]
+        rect m7 [lindex $centre_x 0] [expr {$y - $strap}] $trunk_right [expr {$y + $strap}]
+        for {set i 1} {$i < $columns - 1} {incr i} {
+            if {!$dummy($i,$j)} {
+                set x [lindex $centre_x $i]
+                rect via6 [expr {$x - $stack}] [expr {$y - $stack}] [expr {$x + $stack}] [expr {$y + $stack}]
+            }
+        }
+    }
+    pin TOP m7 $trunk_left [expr {[lindex $centre_y 1] - $strap}] \
+        $trunk_right [expr {[lindex $centre_y end-1] + $strap}]
+
+    # Bottom-plate tabs with Via4 in the channel below each active unit.
+    # Via4 must stay 0.81 um from any MIM edge, so it cannot land on the plate.
+    set track_width [caparray_rule track_width]
+    set track_pitch [expr {$track_width + [caparray_rule track_space]}]
+    set half_track [expr {$track_width / 2.0}]
+    set via_x [expr {[caparray_rule via_width] / 2.0}]
+    set via_y [expr {[caparray_rule via_length] / 2.0}]
+    set channel [caparray_rule channel]
+    for {set i 1} {$i < $columns - 1} {incr i} {
+        set nets [lindex $tracks [expr {$i - 1}]]
+        set count [llength $nets]
+        foreach net $nets {
+            set slot [lsearch -exact $nets $net]
+            set track_x($i,$net) [expr {[lindex $centre_x $i] + ($slot - ($count - 1) / 2.0) * $track_pitch}]
+        }
+        for {set j [expr {$rows - 1}]} {$j >= 0} {incr j -1} {
+            set net [caparray_net [lindex $grid $j $i]]
+            if {$net eq ""} {
+                continue
+            }
+            set x $track_x($i,$net)
+            set edge [expr {[lindex $centre_y $j] - $half_l}]
+            set y [expr {$edge - $channel / 2.0}]
+            set plate_left [expr {[lindex $centre_x $i] - $half_w}]
+            set plate_right [expr {[lindex $centre_x $i] + $half_w}]
+            set tab_left [expr {min($x - $via_x - $pad, $plate_right - $track_width)}]
+            set tab_right [expr {max($x + $via_x + $pad, $plate_left + $track_width)}]
+            rect m5 $tab_left [expr {$y - $via_y - $pad}] $tab_right $edge
+            rect m5 [expr {max($tab_left, $plate_left)}] [expr {$edge - $overlap}] [expr {min($tab_right, $plate_right)}] $edge
+            rect via4 [expr {$x - $via_x}] [expr {$y - $via_y}] [expr {$x + $via_x}] [expr {$y + $via_y}]
+            if {![info exists track_start($i,$net)]} {
+                set track_start($i,$net) [expr {$y + $via_y + $pad}]
+            }
+        }
+    }
+
+    # Tracks down to the buses and the DAC pins below the array
+    set bottom [expr {[lindex $centre_y 0] - $half_l}]
+    set bus_width [caparray_rule bus_width]
+    set bus_top(BS) [expr {$bottom - [caparray_rule bus_clearance]}]
+    set bus_top(BI) [expr {$bus_top(BS) - $bus_width - [caparray_rule bus_space]}]
+    set pin_top [expr {$bus_top(BI) - $bus_width - [caparray_rule bus_space]}]
+    set pin_bottom [expr {$pin_top - [caparray_rule pin_length]}]
+    set left_track {}
+    set right_track {}
+    foreach name [lsort -dictionary [array names track_start]] {
+        lassign [split $name ,] i net
+        set x $track_x($i,$net)
+        if {$net in {BS BI}} {
+            set end [expr {$bus_top($net) - $bus_width}]
+            set y [expr {$bus_top($net) - $bus_width / 2.0}]
+            rect via3 [expr {$x - $via_x}] [expr {$y - $via_y}] [expr {$x + $via_x}] [expr {$y + $via_y}]
+        } else {
+            set end $pin_bottom
+            pin $net m4 [expr {$x - $half_track}] $pin_bottom [expr {$x + $half_track}] $pin_top
+        }
+        rect m4 [expr {$x - $half_track}] $end [expr {$x + $half_track}] $track_start($name)
+        if {$left_track eq "" || $x < $left_track} {
+            set left_track $x
+        }
+        if {$right_track eq "" || $x > $right_track} {
+            set right_track $x
+        }
+    }
+    foreach net {BS BI} {
+        pin $net m3 [expr {$left_track - $half_track}] [expr {$bus_top($net) - $bus_width}] \
+            [expr {$right_track + $half_track}] $bus_top($net)
+    }
+
+    # VSS strip on the left, where TopVia1 ties the dummy top plates to
+    # their bottom plates well clear of the MIM contacts
+    set strip [caparray_rule strip_width]
+    set clearance [caparray_rule topvia_clearance]
+    set topvia [caparray_rule topvia_size]
+    set x [lindex $centre_x 0]
+    set low [expr {[lindex $centre_y 0] - $half_l}]
+    set high [expr {[lindex $centre_y end] + $half_l}]
+    set outer [expr {$x - $half_w - $strip}]
+    rect m5 $outer $low [expr {$x - $half_w + $overlap}] $high
+    rect via5 [expr {$x - $contact_half_w - $clearance - $topvia}] [expr {$low + $clearance}] \
+        [expr {$x - $contact_half_w - $clearance}] [expr {$high - $clearance}]
+    pin VSS m6 $outer $low [expr {$x - $contact_half_w + $overlap}] $high
+}
