@@ -427,7 +427,8 @@ proc caparray_plan {sizes} {
     }
     lassign $result group sums swaps dac_inner
 
-    # DAC units numbered so that every thermometer prefix stays near the centre
+    # DAC units numbered greedily: the next unit is the one that brings the
+    # thermometer prefix sum nearest the centre
     set dac_cells {}
     for {set k 0} {$k < $cells} {incr k} {
         if {[lindex $group $k] eq "1"} {

@@ -1,0 +1,315 @@
+# Tests of the capacitor array plan, its schematic parameters and its size checks
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root layout int1_caparray.tcl]
+lappend auto_path [file join $root sakit]
+package require sakit
+
+set first_cut {unit_w 5.75 unit_l 5.75 cs 15 dac 15 ci 23}
+
+proc count_codes {plan pattern} {
+    set count 0
+    foreach line [dict get $plan grid] {
+        foreach code $line {
+            if {[string match $pattern $code]} {
+                incr count
+            }
+        }
+    }
+    return $count
+}
+
+# Core cells, with the ring taken off
+proc core_cells {plan} {
+    set cells {}
+    set columns [dict get $plan columns]
+    set rows [dict get $plan rows]
+    for {set j 1} {$j < $rows - 1} {incr j} {
+        for {set i 1} {$i < $columns - 1} {incr i} {
+            lappend cells [list $i $j [lindex [dict get $plan grid] $j $i]]
+        }
+    }
+    return $cells
+}
+
+proc largest_offset {plan} {
+    set largest 0.0
+    dict for {name offset} [dict get $plan offsets] {
+        lassign $offset dx dy
+        set largest [expr {max($largest, hypot($dx, $dy))}]
+    }
+    return $largest
+}
+
+# Grid of 5 x 3 core cells without fillers, for caparray_assign alone
+proc assign_5x3 {counts restrict} {
+    for {set k 0} {$k < 15} {incr k} {
+        set i [expr {$k % 5}]
+        set j [expr {$k / 5}]
+        lappend xs [expr {2 * $i - 4}]
+        lappend ys [expr {2 * $j - 2}]
+        lappend edge [expr {$i == 0 || $j == 0 || $i == 4 || $j == 2}]
+    }
+    return [caparray_assign [lrepeat 15 ""] $counts 5 3 $xs $ys $edge $restrict]
+}
+
+# Runs bin/sakit and returns its exit code and output
+proc sakit_run {args} {
+    set status [catch {exec tclsh [file join $::root bin sakit] {*}$args 2>@1} output options]
+    if {$status} {
+        regsub {\nchild process exited abnormally$} $output "" output
+        set code [lindex [dict get $options -errorcode] 0]
+        if {$code eq "CHILDSTATUS"} {
+            return [list [lindex [dict get $options -errorcode] 2] $output]
+        }
+        return [list crashed $output]
+    }
+    return [list 0 $output]
+}
+
+proc scratch {name} {
+    set path [file join $::root build test-$name.[pid]]
+    file delete -force $path
+    file mkdir $path
+    return $path
+}
+
+# First cut
+
+test plan-1.1 {first cut fills an 11 x 5 core with two fillers} {
+    set plan [caparray_plan $first_cut]
+    list [dict get $plan core_columns] [dict get $plan core_rows] [dict get $plan fillers] \
+        [dict get $plan columns] [dict get $plan rows]
+} {11 5 2 13 7}
+
+test plan-1.2 {every group keeps its count and every DAC unit appears once} {
+    set plan [caparray_plan $first_cut]
+    set names {}
+    foreach cell [core_cells $plan] {
+        if {[string match D* [lindex $cell 2]]} {
+            lappend names [lindex $cell 2]
+        }
+    }
+    list [count_codes $plan S] [count_codes $plan I] [llength [lsort -unique $names]] \
+        [count_codes $plan F] [count_codes $plan R]
+} {15 23 15 2 36}
+
+test plan-1.3 {first cut centroids coincide with the array centre} {
+    expr {[largest_offset [caparray_plan $first_cut]] < 1e-9}
+} 1
+
+test plan-1.4 {fillers sit on the core boundary} {
+    set plan [caparray_plan $first_cut]
+    set misplaced 0
+    foreach cell [core_cells $plan] {
+        lassign $cell i j code
+        if {$code eq "F" && $i > 1 && $j > 1 && $i < [dict get $plan columns] - 2 && $j < [dict get $plan rows] - 2} {
+            incr misplaced
+        }
+    }
+    set misplaced
+} 0
+
+test plan-1.5 {DAC units of the first cut stay off the core boundary} {
+    set plan [caparray_plan $first_cut]
+    set outside 0
+    foreach cell [core_cells $plan] {
+        lassign $cell i j code
+        if {[string match D* $code] && ($i == 1 || $j == 1 || $i == [dict get $plan columns] - 2 || $j == [dict get $plan rows] - 2)} {
+            incr outside
+        }
+    }
+    list $outside [dict get $plan dac_inner]
+} {0 1}
+
+test plan-1.6 {first cut pitches follow the unit size} {
+    set plan [caparray_plan $first_cut]
+    list [dict get $plan pitch_x] [dict get $plan pitch_y]
+} {7.55 8.15}
+
+test plan-1.7 {the first two DAC units are mirror images} {
+    set plan [caparray_plan $first_cut]
+    foreach cell [core_cells $plan] {
+        lassign $cell i j code
+        set at($code) [list [expr {$i - 6}] [expr {$j - 3}]]
+    }
+    lassign $at(D0) x0 y0
+    lassign $at(D1) x1 y1
+    list [expr {$x0 + $x1}] [expr {$y0 + $y1}]
+} {0 0}
+
+# Core size and its limits
+
+test core-2.1 {three units fill one row, at the 3:1 side limit} {
+    caparray_core {1 1 1}
+} {3 1}
+
+test core-2.2 {four units would pass the side limit in one row, so two rows} {
+    caparray_core {1 1 2}
+} {2 2}
+
+test core-2.3 {odd counts take odd sides over a smaller even grid} {
+    caparray_core {15 15 23}
+} {11 5}
+
+test core-2.4 {even counts may take an even side} {
+    caparray_core {16 16 24}
+} {8 7}
+
+test core-2.5 {list order, greater first} {
+    caparray_before {2 1} {1 2}
+} 0
+
+test core-2.6 {list order, smaller first} {
+    caparray_before {1 2} {2 1}
+} 1
+
+test core-2.7 {list order, equal lists} {
+    caparray_before {1 2} {1 2}
+} 0
+
+# DAC units inside, just at and just past the room the interior has
+
+test inner-3.1 {three DAC units fill the three inner cells of a 5 x 3 core} {
+    lassign [assign_5x3 {6 3 6} 1] group sums swaps inside
+    list [lrange $group 6 8] $inside $sums
+} {{1 1 1} 1 {0 0 0 0 0 0}}
+
+test inner-3.2 {four DAC units do not fit inside, so the DAC uses boundary cells} {
+    lassign [assign_5x3 {5 4 6} 1] group sums swaps inside
+    list $inside [llength [lsearch -all $group 1]] $sums
+} {0 4 {0 0 0 0 0 0}}
+
+# Offsets where the counts do not allow a common centroid
+
+test offset-4.1 {one unit each: Cs takes the centre and the others one pitch out} {
+    dict get [caparray_plan {unit_w 5.75 unit_l 5.75 cs 1 dac 1 ci 1}] offsets
+} {cs {0.0 0.0} dac {-7.55 0.0} ci {7.55 0.0}}
+
+proc offset_size {offsets name} {
+    lassign [dict get $offsets $name] dx dy
+    return [format %.4f [expr {hypot($dx, $dy)}]]
+}
+
+# By hand: the three Cs units of {3 1 1} sum to (1, 0.5) pitches from the
+# centre, so Cs is off by (7.55, 8.15) / 3 * (1, 0.5) = (2.5167, 1.3583) um.
+# The single Ci unit sits half a row pitch (4.075 um) off.
+test offset-4.2 {swapping the Cs and Ci counts swaps the sizes of their offsets} {
+    set small_ci [dict get [caparray_plan {unit_w 5.75 unit_l 5.75 cs 3 dac 1 ci 1}] offsets]
+    set small_cs [dict get [caparray_plan {unit_w 5.75 unit_l 5.75 cs 1 dac 1 ci 3}] offsets]
+    list [offset_size $small_ci cs] [offset_size $small_cs ci] [offset_size $small_ci ci] [offset_size $small_cs cs]
+} {2.8598 2.8598 4.0750 4.0750}
+
+test offset-4.3 {an odd filler count is balanced by three boundary fillers} {
+    set plan [caparray_plan {unit_w 5.75 unit_l 5.75 cs 15 dac 15 ci 22}]
+    list [dict get $plan fillers] [expr {[largest_offset $plan] < 1e-9}]
+} {3 1}
+
+test offset-4.4 {an even side with odd counts leaves half a pitch over the count} {
+    set plan [caparray_plan {unit_w 5.0 unit_l 5.0 cs 13 dac 17 ci 7}]
+    list [dict get $plan core_columns] [dict get $plan core_rows] [expr {[largest_offset $plan] > 0.1}]
+} {8 5 1}
+
+# Column pitch, at and past the room for bottom-plate tracks
+
+test pitch-5.1 {tracks of a narrow unit widen the column pitch} {
+    set plan [caparray_plan {unit_w 2 unit_l 2 cs 15 dac 15 ci 23}]
+    set widest 0
+    foreach nets [dict get $plan tracks] {
+        set widest [expr {max($widest, [llength $nets])}]
+    }
+    list $widest [dict get $plan pitch_x]
+} {4 4.8}
+
+test pitch-5.2 {the plate sets the pitch when its tracks fit below it} {
+    set plan [caparray_plan {unit_w 2.4 unit_l 2 cs 2 dac 1 ci 3}]
+    set widest 0
+    foreach nets [dict get $plan tracks] {
+        set widest [expr {max($widest, [llength $nets])}]
+    }
+    list [expr {$widest * 1.2 <= 4.2}] [dict get $plan pitch_x]
+} {1 4.2}
+
+# Bad input
+
+test input-6.1 {a missing count is named} -body {
+    caparray_plan {unit_w 5.75 unit_l 5.75 cs 15 ci 23}
+} -returnCodes error -result {int1_caparray.dac = (missing): the capacitor array needs it}
+
+test input-6.2 {a garbled count is named} -body {
+    caparray_plan {unit_w 5.75 unit_l 5.75 cs fifteen dac 15 ci 23}
+} -returnCodes error -result {int1_caparray.cs = fifteen: not a positive number of kind int}
+
+test input-6.3 {a zero count is refused} -body {
+    caparray_plan {unit_w 5.75 unit_l 5.75 cs 15 dac 0 ci 23}
+} -returnCodes error -result {int1_caparray.dac = 0: not a positive number of kind int}
+
+test input-6.4 {a negative unit width is refused} -body {
+    caparray_plan {unit_w -5.75 unit_l 5.75 cs 15 dac 15 ci 23}
+} -returnCodes error -result {int1_caparray.unit_w = -5.75: not a positive number of kind real}
+
+test input-6.5 {a unit side 5 nm off the 10 nm grid is refused} -body {
+    sakit::sizes::check {int1_caparray {unit_w 5.755 unit_l 5.75 cs 15 dac 15 ci 23}}
+} -returnCodes error -result {int1_caparray.unit_w = 5.755: must be on the 10 nm grid}
+
+test input-6.6 {the nearest sides on the grid pass} -body {
+    sakit::sizes::check {int1_caparray {unit_w 5.76 unit_l 5.74 cs 15 dac 15 ci 23}}
+} -result {}
+
+# Schematic parameters
+
+test params-7.1 {first cut parameters} {
+    set params [params_int1_caparray $first_cut]
+    list [dict keys $params] [dict get $params CS] [dict get $params CI] \
+        [dict get $params CD\[14..0\]] [dict get $params PBD lab]
+} {{CS CI {CD[14..0]} PBD} {w 5.75e-6 l 5.75e-6 m 15} {w 5.75e-6 l 5.75e-6 m 23} {name {CD[14..0]} w 5.75e-6 l 5.75e-6 m 1} {BD[14..0]}}
+
+test params-7.2 {eight DAC units rename the unit vector and its pin} {
+    set params [params_int1_caparray {unit_w 5 unit_l 5 cs 8 dac 8 ci 12}]
+    list [dict get $params CD\[14..0\] name] [dict get $params PBD lab] [dict get $params CS m]
+} {{CD[7..0]} {BD[7..0]} 8}
+
+# Through the sakit command
+
+test command-8.1 {the netlist follows the DAC count} -body {
+    set out [scratch netlist]
+    lassign [sakit_run netlist --sizes [file join $root tests cases int1_caparray_dac8.tcl] --out $out int1_caparray] code output
+    set channel [open [file join $out spice int1_caparray.spice]]
+    set text [read $channel]
+    close $channel
+    list $code [regexp -line {^\.subckt int1_caparray TOP BS BD7 BD6 BD5 BD4 BD3 BD2 BD1 BD0 BI VSS$} $text] \
+        [llength [regexp -all -inline -line {^XCD\d+ TOP BD\d+ cap_cmim w=5e-6 l=5e-6 m=1$} $text]] \
+        [regexp -line {^XCS TOP BS cap_cmim w=5e-6 l=5e-6 m=8$} $text] \
+        [regexp -line {^XCI TOP BI cap_cmim w=5e-6 l=5e-6 m=12$} $text]
+} -cleanup {
+    file delete -force $out
+} -result {0 1 8 1 1}
+
+test command-8.2 {an off-grid unit fails in one line and leaves the build as it was} -body {
+    set out [scratch offgrid]
+    file mkdir [file join $out gds]
+    set earlier [file join $out gds int1_caparray.gds]
+    set channel [open $earlier w]
+    puts -nonewline $channel earlier
+    close $channel
+    lassign [sakit_run layout --sizes [file join $root tests cases int1_caparray_offgrid.tcl] --out $out int1_caparray] code output
+    set channel [open $earlier]
+    set kept [read $channel]
+    close $channel
+    list $code $output $kept
+} -cleanup {
+    file delete -force $out
+} -result {1 {sakit: int1_caparray.unit_w = 5.755: must be on the 10 nm grid} earlier}
+
+test command-8.3 {a garbled count fails in one line} -body {
+    set out [scratch garbled]
+    sakit_run netlist --sizes [file join $root tests cases int1_caparray_garbled.tcl] --out $out int1_caparray
+} -cleanup {
+    file delete -force $out
+} -result {1 {sakit: int1_caparray.cs = fifteen: not a number of kind int}}
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]
