@@ -1,4 +1,4 @@
-# Capacitor array of one integrator side: Cs, DAC units and Ci on cap_cmim
+# Capacitor array of one integrator side, with Cs, the DAC units and Ci on cap_cmim
 
 # Drawing rules of the array (um)
 set caparray_rules {

@@ -1,4 +1,4 @@
-# Tests of the capacitor array plan, its schematic parameters and its size checks
+# Capacitor array plan and size checks
 package require tcltest
 namespace import ::tcltest::*
 
