@@ -48,7 +48,7 @@ proc sakit::dispatch {root argv} {
             return
         }
         layout - netlist {
-            set settings [sakit::options $root {*}$args]
+            set settings [sakit::options $root $args]
             set kit [sakit::kit::find [dict get $settings kit]]
             set sizes [sakit::sizes::read [dict get $settings sizes]]
             set cells [sakit::sizes::cells $sizes [dict get $settings cells]]

@@ -2,7 +2,7 @@
 package require tcltest
 namespace import ::tcltest::*
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root layout int1_caparray.tcl]
 lappend auto_path [file join $root sakit]
 package require sakit
