@@ -586,9 +586,6 @@ proc draw_int1_caparray {sizes} {
     set contact_half_l [expr {max(($y1 - $y0) / 2.0, $stack)}]
     set widen [expr {($x1 - $x0) / 2.0 < $stack || ($y1 - $y0) / 2.0 < $stack}]
 
-    # layer_bbox leaves the box in the master, where getcell would refuse it
-    box 0um 0um 0um 0um
-
     set half_w [expr {$plate_w / 2.0}]
     set half_l [expr {$plate_l / 2.0}]
     set overlap [caparray_rule overlap]

@@ -14,20 +14,20 @@ N 240 30 240 80 {lab=BD[14..0]}
 N 380 30 380 80 {lab=BI}
 C {sg13g2_pr/cap_cmim.sym} 100 0 0 0 {name=CS
 model=cap_cmim
-w=5.75e-6
-l=5.75e-6
+w=5.95e-6
+l=5.95e-6
 m=15
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 240 0 0 0 {name=CD[14..0]
 model=cap_cmim
-w=5.75e-6
-l=5.75e-6
+w=5.95e-6
+l=5.95e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 380 0 0 0 {name=CI
 model=cap_cmim
-w=5.75e-6
-l=5.75e-6
+w=5.95e-6
+l=5.95e-6
 m=23
 spiceprefix=X}
 C {iopin.sym} 60 -60 0 1 {name=PTOP lab=TOP}

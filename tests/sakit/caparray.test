@@ -7,7 +7,7 @@ source [file join $root layout int1_caparray.tcl]
 lappend auto_path [file join $root sakit]
 package require sakit
 
-set first_cut {unit_w 5.75 unit_l 5.75 cs 15 dac 15 ci 23}
+set base_sizes {unit_w 5.75 unit_l 5.75 cs 15 dac 15 ci 23}
 
 proc count_codes {plan pattern} {
     set count 0
@@ -79,13 +79,13 @@ proc scratch {name} {
 # First cut
 
 test plan-1.1 {first cut fills an 11 x 5 core with two fillers} {
-    set plan [caparray_plan $first_cut]
+    set plan [caparray_plan $base_sizes]
     list [dict get $plan core_columns] [dict get $plan core_rows] [dict get $plan fillers] \
         [dict get $plan columns] [dict get $plan rows]
 } {11 5 2 13 7}
 
 test plan-1.2 {every group keeps its count and every DAC unit appears once} {
-    set plan [caparray_plan $first_cut]
+    set plan [caparray_plan $base_sizes]
     set names {}
     foreach cell [core_cells $plan] {
         if {[string match D* [lindex $cell 2]]} {
@@ -97,11 +97,11 @@ test plan-1.2 {every group keeps its count and every DAC unit appears once} {
 } {15 23 15 2 36}
 
 test plan-1.3 {first cut centroids coincide with the array centre} {
-    expr {[largest_offset [caparray_plan $first_cut]] < 1e-9}
+    expr {[largest_offset [caparray_plan $base_sizes]] < 1e-9}
 } 1
 
 test plan-1.4 {fillers sit on the core boundary} {
-    set plan [caparray_plan $first_cut]
+    set plan [caparray_plan $base_sizes]
     set misplaced 0
     foreach cell [core_cells $plan] {
         lassign $cell i j code
@@ -113,7 +113,7 @@ test plan-1.4 {fillers sit on the core boundary} {
 } 0
 
 test plan-1.5 {DAC units of the first cut stay off the core boundary} {
-    set plan [caparray_plan $first_cut]
+    set plan [caparray_plan $base_sizes]
     set outside 0
     foreach cell [core_cells $plan] {
         lassign $cell i j code
@@ -124,13 +124,13 @@ test plan-1.5 {DAC units of the first cut stay off the core boundary} {
     list $outside [dict get $plan dac_inner]
 } {0 1}
 
-test plan-1.6 {first cut pitches follow the unit size} {
-    set plan [caparray_plan $first_cut]
+test plan-1.6 {pitches follow the unit size} {
+    set plan [caparray_plan $base_sizes]
     list [dict get $plan pitch_x] [dict get $plan pitch_y]
 } {7.55 8.15}
 
 test plan-1.7 {the first two DAC units are mirror images} {
-    set plan [caparray_plan $first_cut]
+    set plan [caparray_plan $base_sizes]
     foreach cell [core_cells $plan] {
         lassign $cell i j code
         set at($code) [list [expr {$i - 6}] [expr {$j - 3}]]
@@ -260,8 +260,8 @@ test input-6.6 {the nearest sides on the grid pass} -body {
 
 # Schematic parameters
 
-test params-7.1 {first cut parameters} {
-    set params [params_int1_caparray $first_cut]
+test params-7.1 {parameters of 5.75 um units with the first-cut counts} {
+    set params [params_int1_caparray $base_sizes]
     list [dict keys $params] [dict get $params CS] [dict get $params CI] \
         [dict get $params CD\[14..0\]] [dict get $params PBD lab]
 } {{CS CI {CD[14..0]} PBD} {w 5.75e-6 l 5.75e-6 m 15} {w 5.75e-6 l 5.75e-6 m 23} {name {CD[14..0]} w 5.75e-6 l 5.75e-6 m 1} {BD[14..0]}}
