@@ -1,0 +1,44 @@
+# Drawn cells of the first integrator
+
+Two cells of int1 are drawn so far, both by Sakit generators from one sizes dict, so a new size is a rerun of `make`. The sizes today are the first cut in `tests/cases/int1_first_cut.tcl`, taken from the architecture's budget until `sakit size` exists.
+
+## int1_pair
+
+The OTA's PMOS input pair (sg13_lv_pmos). Each side has 48 fingers of 4 um at L = 0.13 um, so 192 um of width, split into four units of 12 fingers. The units are placed ABBA in the upper row and BAAB in the lower one, so the two devices share one centroid in both directions. Each row ends in a 2-finger dummy whose gate, source and drain tie to the well. The gates of both rows face a shared channel that carries INP and INN on Metal2, and three Metal2 tracks over each row collect the sources and the two drains.
+
+The pair sits in its own N-well, closed by an ntap ring (BODY), with a ptap ring (VSS) outside the well. BODY is brought out on its own so that the OTA can tie the well to the tail or to VDD.
+
+| pin | layer | use |
+|---|---|---|
+| INP, INN | Metal2, left edge | gates of device A and device B |
+| DP, DN | Metal3, right edge | drains of A and B (to the folding nodes) |
+| TAIL | Metal3, right edge | common source |
+| BODY | Metal1, ntap ring | N-well |
+| VSS | Metal1, ptap ring | substrate |
+
+## int1_caparray
+
+One side's capacitor array of cap_cmim units of 5.95 um x 5.95 um, 54.1 fF each in the kit model at the typical corner. Cs (15 units in parallel), the 15 DAC units and Ci (23 units in parallel) are interleaved in an 11 x 5 core, with two filler dummies and one ring of dummy units around it. The centroids of Cs, of the DAC group and of Ci fall on the array centre. The DAC units are kept off the core boundary to even out the top-plate parasitic between them, and D0 and D1, the first units of the thermometer code, are mirror images.
+
+Every active unit's top plate is on TOP, which goes to the OTA's virtual-ground input, so the bottom plates take the switch and output nodes.
+
+| pin | layer | use |
+|---|---|---|
+| TOP | TopMetal2, right edge | top plates, to the OTA input |
+| BS | Metal3, below the array | Cs bottom plates |
+| BD0 to BD14 | Metal4, bottom edge | one DAC unit's bottom plate each |
+| BI | Metal3, below the array | Ci bottom plates, to the OTA output |
+| VSS | TopMetal1, left edge | both plates of every dummy |
+
+## Sign-off figures
+
+From `signoff run signoff/int1.toml` on commit 9d0cb22 (SIGNOFF OPEN, with drc, lvs and pex passing for both cells):
+
+| cell | size | area | wiring capacitance (Magic, C only) | LVS |
+|---|---|---|---|---|
+| int1_pair | 41.64 um x 16.73 um | 697 um² | 118 fF | 2 devices, 7 ports |
+| int1_caparray | 104.75 um x 62.45 um | 6542 um² | 320 fF | 17 devices, 19 ports |
+
+Our layout check on int1_pair in the same run reports a closed ntap ring around all 104 gates, a closed ptap ring around it, 0.0 nm between the centroids of INP and INN and a dummy at both ends of each row.
+
+Two sides of the array take 13,080 um², which is most of the 20,000 um² stretch row for the whole integrator. The ring of dummies is 36 of the 91 units.
