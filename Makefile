@@ -25,7 +25,7 @@ test:
 	tests/stage unit tclsh tests/all.tcl
 	tests/stage layout-check-tests $(PYTHON) tests/layout/run.py
 	tests/stage layout-check $(PYTHON) sakit/layout_check.py build/gds/int1_pair.gds
-	tests/stage signoff signoff run signoff/int1.toml
+	tests/stage signoff signoff run signoff/int1.toml -v
 
 clean:
 	rm -rf build

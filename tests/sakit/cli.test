@@ -44,4 +44,60 @@ test cell-1 {a cell that is not in the sizes file is one line naming it} -body {
     list $code [llength [split $output \n]] [string match "*cell = int1_nocell*" $output]
 } -result {1 1 1}
 
+
+# A stand-in for a tool that starts and then fails
+proc broken_tool {name} {
+    set folder [makeDirectory broken_$name]
+    set path [file join $folder $name]
+    set channel [open $path w]
+    puts $channel "#!/bin/sh\necho '$name stand-in failed' >&2\nexit 1"
+    close $channel
+    file attributes $path -permissions 0755
+    return $folder
+}
+
+proc earlier_result {out folder file} {
+    file mkdir [file join $out $folder]
+    set path [file join $out $folder $file]
+    set channel [open $path w]
+    puts -nonewline $channel "earlier result"
+    close $channel
+    return $path
+}
+
+proc contents {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test magic-1 {a Magic run that fails is one line and keeps the earlier GDS} -body {
+    set out [makeDirectory out_magic]
+    set earlier [earlier_result $out gds int1_pair.gds]
+    with_env PATH "[broken_tool magic]:$::env(PATH)" {
+        lassign [run_sakit layout --out $out int1_pair] code output
+    }
+    list $code [llength [split $output \n]] [string match "*cell = int1_pair: Magic did not finish*" $output] [contents $earlier]
+} -result {1 1 1 {earlier result}}
+
+test xschem-1 {an xschem run that fails is one line and keeps the earlier netlist} -body {
+    set out [makeDirectory out_xschem]
+    set earlier [earlier_result $out spice int1_pair.spice]
+    with_env PATH "[broken_tool xschem]:$::env(PATH)" {
+        lassign [run_sakit netlist --out $out int1_pair] code output
+    }
+    list $code [llength [split $output \n]] [string match "*cell = int1_pair: xschem wrote no netlist*" $output] [contents $earlier]
+} -result {1 1 1 {earlier result}}
+
+test magic-2 {no Magic on PATH is one line naming it} -body {
+    set out [makeDirectory out_nomagic]
+    set bin [makeDirectory bare_path]
+    file link -symbolic [file join $bin tclsh] [info nameofexecutable]
+    with_env PATH $bin {
+        lassign [run_sakit layout --out $out int1_pair] code output
+    }
+    list $code [llength [split $output \n]] [string match "*tool = magic: not found on PATH*" $output]
+} -result {1 1 1}
+
 cleanupTests
