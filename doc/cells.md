@@ -18,7 +18,7 @@ The pair sits in its own N-well, closed by an ntap ring (BODY), with a ptap ring
 
 ## int1_caparray
 
-One side's capacitor array of cap_cmim units of 5.95 um x 5.95 um, 54.1 fF each in the kit model at the typical corner. Cs (15 units in parallel), the 15 DAC units and Ci (23 units in parallel) are interleaved in an 11 x 5 core, with two filler dummies and one ring of dummy units around it. The centroids of Cs, of the DAC group and of Ci fall on the array centre. The DAC units are kept off the core boundary to even out the top-plate parasitic between them, and D0 and D1, the first units of the thermometer code, are mirror images.
+One side's capacitor array of cap_cmim units of 5.95 um x 5.95 um. In the kit's ngspice model a unit is 54.1 fF at the typical corner and moves by 0.9 and 1.1 times at cap_bcs and cap_wcs (tests unitcap-1 and unitcap-2, an AC run of one unit at 1 MHz). Cs (15 units in parallel), the 15 DAC units and Ci (23 units in parallel) are interleaved in an 11 x 5 core, with two filler dummies and one ring of dummy units around it. The centroids of Cs, of the DAC group and of Ci fall on the array centre. The DAC units are kept off the core boundary to even out the top-plate parasitic between them, and D0 and D1, the first units of the thermometer code, are mirror images.
 
 Every active unit's top plate is on TOP, which goes to the OTA's virtual-ground input, so the bottom plates take the switch and output nodes.
 
