@@ -52,7 +52,6 @@ proc draw_int1_pair {sizes} {
         set x [expr {$x + $unitwidth + $gap}]
     }
     lappend columns [list dummy $x [expr {$x + $dummywidth}]]
-    set right [expr {$x + $dummywidth}]
 
     # rows and gate channel
     set lower [dict get $masters unit_up]
@@ -176,7 +175,6 @@ proc draw_int1_pair {sizes} {
     set pinx [expr {$px0 - 1.0}]
     foreach {device net} {A INP B INN} {
         set y [dict get $gatetrack $device]
-        set firstx [expr {[lindex [lindex $columns 1] 1] + 0.1}]
         set lastx [expr {[lindex [lindex $columns 4] 2] - 0.1}]
         rect m2 $pinx [expr {$y - $track / 2}] $lastx [expr {$y + $track / 2}]
         pin $net m2 $pinx [expr {$y - $track / 2}] [expr {$pinx + 0.6}] [expr {$y + $track / 2}]
