@@ -1,8 +1,5 @@
 # Capacitor array plan and size checks
-package require tcltest
-namespace import ::tcltest::*
-
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join [file dirname [info script]] common.tcl]
 source [file join $root layout int1_caparray.tcl]
 lappend auto_path [file join $root sakit]
 package require sakit
@@ -53,20 +50,6 @@ proc assign_5x3 {counts restrict} {
         lappend edge [expr {$i == 0 || $j == 0 || $i == 4 || $j == 2}]
     }
     return [caparray_assign [lrepeat 15 ""] $counts 5 3 $xs $ys $edge $restrict]
-}
-
-# Runs bin/sakit and returns its exit code and output
-proc sakit_run {args} {
-    set status [catch {exec tclsh [file join $::root bin sakit] {*}$args 2>@1} output options]
-    if {$status} {
-        regsub {\nchild process exited abnormally$} $output "" output
-        set code [lindex [dict get $options -errorcode] 0]
-        if {$code eq "CHILDSTATUS"} {
-            return [list [lindex [dict get $options -errorcode] 2] $output]
-        }
-        return [list crashed $output]
-    }
-    return [list 0 $output]
 }
 
 proc scratch {name} {
@@ -275,7 +258,7 @@ test params-7.2 {eight DAC units rename the unit vector and its pin} {
 
 test command-8.1 {the netlist follows the DAC count} -body {
     set out [scratch netlist]
-    lassign [sakit_run netlist --sizes [file join $root tests cases int1_caparray_dac8.tcl] --out $out int1_caparray] code output
+    lassign [run_sakit netlist --sizes [file join $root tests cases int1_caparray_dac8.tcl] --out $out int1_caparray] code output
     set channel [open [file join $out spice int1_caparray.spice]]
     set text [read $channel]
     close $channel
@@ -294,7 +277,7 @@ test command-8.2 {an off-grid unit fails in one line and leaves the build as it 
     set channel [open $earlier w]
     puts -nonewline $channel earlier
     close $channel
-    lassign [sakit_run layout --sizes [file join $root tests cases int1_caparray_offgrid.tcl] --out $out int1_caparray] code output
+    lassign [run_sakit layout --sizes [file join $root tests cases int1_caparray_offgrid.tcl] --out $out int1_caparray] code output
     set channel [open $earlier]
     set kept [read $channel]
     close $channel
@@ -305,7 +288,7 @@ test command-8.2 {an off-grid unit fails in one line and leaves the build as it 
 
 test command-8.3 {a garbled count fails in one line} -body {
     set out [scratch garbled]
-    sakit_run netlist --sizes [file join $root tests cases int1_caparray_garbled.tcl] --out $out int1_caparray
+    run_sakit netlist --sizes [file join $root tests cases int1_caparray_garbled.tcl] --out $out int1_caparray
 } -cleanup {
     file delete -force $out
 } -result {1 {sakit: int1_caparray.cs = fifteen: not a number of kind int}}
