@@ -4,6 +4,15 @@ namespace eval sakit {
 Commands:
   sakit help
       Print this text.
+  sakit system [--spec FILE] [--points N] [--seed S] [--out DIR]
+      From the modulator specification: the SQNR bound, the CRFF
+      coefficients and the peak SQNR against input level, for the
+      specification and for the thesis's prototype at OSR 96. Writes
+      DIR/system/NAME.tcl, NAME.txt and NAME_sqnr.tsv.
+  sakit loop [--spec FILE] [--level DBFS] [--osr N] [--points N] [--seed S]
+             [--codes FILE] [--spectrum FILE]
+      One run of the behavioural loop. Prints its SQNR and can write the
+      quantizer codes and the output spectrum.
   sakit layout [--sizes FILE] [--kit NAME] [--out DIR] [CELL ...]
       Draw each cell with the kit's Magic device generators and write
       DIR/gds/CELL.gds (default DIR is build).
@@ -12,6 +21,11 @@ Commands:
       netlist it with xschem into DIR/spice/CELL.spice.
 
 Options:
+  --spec FILE    modulator specification (default specs/reference.tcl)
+  --points N     samples in the FFT, a power of two (default 16384)
+  --seed S       seed of the tone phase and the start states (default 1)
+  --level DBFS   input level of one loop run (default -1.5)
+  --osr N        oversampling ratio of one loop run (default the spec's)
   --sizes FILE   sizes dict (default tests/cases/int1_first_cut.tcl)
   --kit NAME     process kit under PDK_ROOT (default ihp-sg13g2)
   --out DIR      build folder (default build)
@@ -24,6 +38,44 @@ Cells: int1_pair int1_caparray
 # as one line; anything else is a crash and keeps its stack trace.
 proc sakit::fail {message} {
     return -code error -errorcode SAKIT $message
+}
+
+# A data file holds one Tcl dict. Lines that start with '#' are comments,
+# and the file is parsed as data and never evaluated.
+proc sakit::readdict {key path what} {
+    if {![file readable $path] || [file isdirectory $path]} {
+        sakit::fail "$key = $path: cannot be read"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set kept {}
+    foreach line [split $text \n] {
+        if {![string match "#*" [string trimleft $line]]} {
+            lappend kept $line
+        }
+    }
+    set text [join $kept \n]
+    if {[catch {dict size $text}]} {
+        sakit::fail "$key = $path: not $what"
+    }
+    return $text
+}
+
+# rule is {kind least greatest}, kind int or real
+proc sakit::checkvalue {name value rule} {
+    lassign $rule kind least greatest
+    if {$kind eq "int"} {
+        set good [string is entier -strict $value]
+    } else {
+        set good [expr {[string is double -strict $value] && $value == $value}]
+    }
+    if {!$good} {
+        sakit::fail "$name = $value: not a number of kind $kind"
+    }
+    if {$value < $least || $value > $greatest} {
+        sakit::fail "$name = $value: out of range $least to $greatest"
+    }
 }
 
 proc sakit::main {root argv} {
@@ -48,7 +100,11 @@ proc sakit::dispatch {root argv} {
             return
         }
         layout - netlist {
-            set settings [sakit::options $root $args]
+            set settings [sakit::options $args [dict create \
+                sizes [file join $root tests cases int1_first_cut.tcl] \
+                kit ihp-sg13g2 \
+                out build \
+                cells {}]]
             set kit [sakit::kit::find [dict get $settings kit]]
             set sizes [sakit::sizes::read [dict get $settings sizes]]
             set cells [sakit::sizes::cells $sizes [dict get $settings cells]]
@@ -58,34 +114,50 @@ proc sakit::dispatch {root argv} {
                 sakit::views::netlist $root $kit $sizes $cells [dict get $settings out]
             }
         }
+        system {
+            set settings [sakit::options $args [dict create \
+                spec [file join $root specs reference.tcl] \
+                points 16384 \
+                seed 1 \
+                out build]]
+            sakit::system::run $settings
+        }
+        loop {
+            set settings [sakit::options $args [dict create \
+                spec [file join $root specs reference.tcl] \
+                level -1.5 \
+                osr "" \
+                points 16384 \
+                seed 1 \
+                codes "" \
+                spectrum ""]]
+            sakit::system::single $settings
+        }
         default {
             sakit::fail "command = $command: unknown (try 'sakit help')"
         }
     }
 }
 
-proc sakit::options {root words} {
-    set settings [dict create \
-        sizes [file join $root tests cases int1_first_cut.tcl] \
-        kit ihp-sg13g2 \
-        out build \
-        cells {}]
+# Every key of defaults other than cells is an option --KEY VALUE. Plain
+# words are cells, and only commands that take cells accept them.
+proc sakit::options {words defaults} {
+    set settings $defaults
     while {[llength $words] > 0} {
         set words [lassign $words word]
-        switch -glob -- $word {
-            --sizes - --kit - --out {
-                if {[llength $words] == 0} {
-                    sakit::fail "option $word = (missing): needs a value"
-                }
-                set words [lassign $words value]
-                dict set settings [string range $word 2 end] $value
+        set key [string range $word 2 end]
+        if {[string match --* $word] && $key ne "cells" && [dict exists $defaults $key]} {
+            if {[llength $words] == 0} {
+                sakit::fail "option $word = (missing): needs a value"
             }
-            -* {
-                sakit::fail "option = $word: unknown (try 'sakit help')"
-            }
-            default {
-                dict lappend settings cells $word
-            }
+            set words [lassign $words value]
+            dict set settings $key $value
+        } elseif {[string match -* $word]} {
+            sakit::fail "option = $word: unknown (try 'sakit help')"
+        } elseif {[dict exists $defaults cells]} {
+            dict lappend settings cells $word
+        } else {
+            sakit::fail "argument = $word: unexpected (try 'sakit help')"
         }
     }
     return $settings

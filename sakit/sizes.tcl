@@ -17,27 +17,11 @@ namespace eval sakit::sizes {
     }
 }
 
-# Sizes are a dict of cells, each a dict of sizes. Lines that start with
-# '#' are comments. The file is parsed as data and never evaluated.
+# Sizes are a dict of cells, each a dict of sizes.
 proc sakit::sizes::read {path} {
-    if {![file readable $path]} {
-        sakit::fail "sizes = $path: cannot be read"
-    }
-    set channel [open $path]
-    set text [::read $channel]
-    close $channel
-    set kept {}
-    foreach line [split $text \n] {
-        if {![string match "#*" [string trimleft $line]]} {
-            lappend kept $line
-        }
-    }
-    set text [join $kept \n]
-    if {[catch {dict size $text}]} {
-        sakit::fail "sizes = $path: not a dict of cells"
-    }
-    sakit::sizes::check $text
-    return $text
+    set sizes [sakit::readdict sizes $path "a dict of cells"]
+    sakit::sizes::check $sizes
+    return $sizes
 }
 
 proc sakit::sizes::check {sizes} {
@@ -59,19 +43,7 @@ proc sakit::sizes::check {sizes} {
             if {![dict exists $values $key]} {
                 sakit::fail "$cell.$key = (missing): every size of $cell is needed"
             }
-            lassign $rule kind least greatest
-            set value [dict get $values $key]
-            if {$kind eq "int"} {
-                set good [string is entier -strict $value]
-            } else {
-                set good [string is double -strict $value]
-            }
-            if {!$good} {
-                sakit::fail "$cell.$key = $value: not a number of kind $kind"
-            }
-            if {$value < $least || $value > $greatest} {
-                sakit::fail "$cell.$key = $value: out of range $least to $greatest"
-            }
+            sakit::checkvalue $cell.$key [dict get $values $key] $rule
         }
         sakit::sizes::rules $cell $values
     }

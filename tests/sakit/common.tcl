@@ -41,9 +41,9 @@ proc with_env {name value body} {
     }
 }
 
-# A sizes file made from the first cut with one change
-proc sizes_with {cell key value} {
-    set channel [open [file join $::cases int1_first_cut.tcl]]
+# A copy of a dict file with one change; keys is a path into the dict
+proc variant {path keys value prefix} {
+    set channel [open $path]
     set text [read $channel]
     close $channel
     set kept {}
@@ -52,12 +52,25 @@ proc sizes_with {cell key value} {
             lappend kept $line
         }
     }
-    set sizes [join $kept \n]
+    set data [join $kept \n]
     if {$value eq "<missing>"} {
-        dict unset sizes $cell $key
+        dict unset data {*}$keys
     } else {
-        dict set sizes $cell $key $value
+        dict set data {*}$keys $value
     }
-    set path [makeFile $sizes sizes_[incr ::sizes_count].tcl]
-    return $path
+    return [makeFile $data ${prefix}_[incr ::variant_count].tcl]
+}
+
+proc sizes_with {cell key value} {
+    variant [file join $::cases int1_first_cut.tcl] [list $cell $key] $value sizes
+}
+
+proc spec_with {key value} {
+    variant [file join $::root specs reference.tcl] [list $key] $value spec
+}
+
+# Exit code, line count and output of a sakit run that should fail
+proc failing {args} {
+    lassign [run_sakit {*}$args] code output
+    return [list $code [llength [split $output \n]] $output]
 }
