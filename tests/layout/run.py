@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Runs the layout check tests and ends with "N passed, N failed"
+# Runs the test_*.py files of a folder (default: this one) and ends with "N passed, N failed"
 
 import os
 import sys
@@ -40,7 +40,10 @@ class CountingResult(unittest.TextTestResult):
 
 
 def main():
-    here = os.path.dirname(os.path.abspath(__file__))
+    here = os.path.abspath(sys.argv[1]) if len(sys.argv) > 1 else os.path.dirname(os.path.abspath(__file__))
+    if not os.path.isdir(here):
+        print("tests = %s: not a folder" % here)
+        return 1
     suite = unittest.defaultTestLoader.discover(here, pattern="test_*.py", top_level_dir=here)
     runner = unittest.TextTestRunner(verbosity=2, resultclass=CountingResult, stream=sys.stdout)
     result = runner.run(suite)
