@@ -1,28 +1,63 @@
 # Sakit build and tests
 SIZES ?= tests/cases/int1_first_cut.tcl
+SPEC ?= specs/reference.tcl
 CELLS := int1_pair int1_caparray
 SAKIT := bin/sakit
 PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+DOCDIR ?= doc
+POINTS ?= 16384
+SEED ?= 1
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/spice/%.spice)
+NAME := $(basename $(notdir $(SPEC)))
+SYSTEM := build/system/$(NAME).tcl
+STREAMS := $(foreach level,-40 -10 -1.5,build/system/stream_$(level).txt)
+PACKAGE := $(wildcard sakit/*.tcl)
 
-.PHONY: all layout netlist test clean
+.PHONY: all layout netlist system independent bench doc test clean
 
-all: layout netlist
+all: layout netlist system
 
 layout: $(GDS)
 netlist: $(NETLISTS)
+system: $(SYSTEM)
 
-build/gds/%.gds: layout/%.tcl layout/common.tcl $(SIZES) $(wildcard sakit/*.tcl)
+build/gds/%.gds: layout/%.tcl layout/common.tcl $(SIZES) $(PACKAGE)
 	$(SAKIT) layout --sizes $(SIZES) $*
 
-build/spice/%.spice: xschem/%.sch layout/%.tcl $(SIZES) $(wildcard sakit/*.tcl)
+build/spice/%.spice: xschem/%.sch layout/%.tcl $(SIZES) $(PACKAGE)
 	$(SAKIT) netlist --sizes $(SIZES) $*
+
+$(SYSTEM): $(SPEC) $(PACKAGE)
+	$(SAKIT) system --spec $(SPEC) --points $(POINTS) --seed $(SEED)
+
+build/system/stream_%.txt: $(SPEC) $(PACKAGE)
+	mkdir -p build/system
+	$(SAKIT) loop --spec $(SPEC) --level $* --points $(POINTS) --seed $(SEED) --codes $@
+
+build/system/spectrum_%.tsv: $(SPEC) $(PACKAGE)
+	mkdir -p build/system
+	$(SAKIT) loop --spec $(SPEC) --level $* --points $(POINTS) --seed $(SEED) --spectrum $@
+
+# The OSR and level count are given here rather than read from Sakit, so
+# the check stays independent of the code it checks.
+independent: $(STREAMS)
+	$(PYTHON) tests/independent/sqnr_check.py --osr 32 --levels 16 $(STREAMS)
+
+bench:
+	tclsh tests/bench/loop.tcl
+
+doc: $(SYSTEM) build/system/spectrum_-1.5.tsv doc/system.gp
+	mkdir -p $(DOCDIR)
+	gnuplot -e "sweep='build/system/$(NAME)_sqnr.tsv'; spectrum='build/system/spectrum_-1.5.tsv'; run='$(POINTS) points, seed $(SEED)'; out='$(DOCDIR)'" doc/system.gp
 
 test:
 	tests/stage build $(MAKE) all
 	tests/stage unit tclsh tests/all.tcl
+	tests/stage independent-tests $(PYTHON) tests/layout/run.py tests/independent
+	tests/stage independent $(MAKE) independent
+	tests/stage doc $(MAKE) doc DOCDIR=build/doc
 	tests/stage layout-check-tests $(PYTHON) tests/layout/run.py
 	tests/stage layout-check $(PYTHON) sakit/layout_check.py build/gds/int1_pair.gds
 	tests/stage signoff signoff run signoff/int1.toml -v

@@ -2,7 +2,7 @@
 
 Sakit is a sizing tool in Tcl for discrete-time delta-sigma front ends on IHP SG13G2 at 1.2 V. It follows the method of Yamamoto's thesis (A Multi-bit Delta-Sigma Modulator with a Passband Tunable from DC to Half the Sampling Frequency, chapters 3 and 4): the modulator specification gives the integrator requirements, and those give the transistors. The reference design is the first integrator of a second-order CRFF modulator with a 4-bit quantizer, clocked at 40 MHz with an OSR of 32.
 
-Today Sakit draws the first two cells of that integrator from a sizes dict and takes them through sign-off.
+Today Sakit covers the first part of the system layer and the first two drawn cells. `sakit system` reads the modulator specification (`specs/reference.tcl`), evaluates the SQNR bound of the thesis's eqs. 3.1 and 3.2, solves the CRFF coefficients for the target NTF and simulates the loop behaviourally to give the peak SQNR against input level (see `doc/system.md`). The two cells of the integrator are drawn from a sizes dict and taken through sign-off.
 
 | cell | what it is | first-cut sizes |
 |---|---|---|
@@ -13,16 +13,21 @@ The sizes are a first cut from the architecture's budget, kept in `tests/cases/i
 
 ## Use
 
-    make          # draw both cells and netlist their schematics into build/
-    make test     # unit tests, the layout check and the whole sign-off
+    make          # system layer, both cells and their netlists into build/
+    make test     # unit tests, independent checks, the layout check and the whole sign-off
+    make bench    # time one 65536-sample loop run and its FFT
+    make doc      # plots of doc/system.md from the sweep (needs gnuplot)
 
-`make` runs `bin/sakit layout` (Magic with the kit's device generators writes `build/gds/CELL.gds`) and `bin/sakit netlist` (xschem netlists the schematic with the same sizes as literal values into `build/spice/CELL.spice`, which LVS reads). `bin/sakit help` lists the commands and options.
+`make` runs `bin/sakit system`, which writes `build/system/reference.tcl` (the result that later steps read), a text report and the SQNR table. It also runs `bin/sakit layout` (Magic with the kit's device generators writes `build/gds/CELL.gds`) and `bin/sakit netlist` (xschem netlists the schematic with the same sizes as literal values into `build/spice/CELL.spice`, which LVS reads). `bin/sakit help` lists the commands and options.
 
 ## What it needs
 
 | tool | use |
 |---|---|
 | Tcl 8.6 with tcltest | Sakit and its tests |
+| tcllib | FFT (`math::fourier`) and the linear solve of the coefficients |
+| numpy (in `$PYTHON_EXE`) | the independent SQNR check in `tests/independent` only |
+| gnuplot (Debian's gnuplot-nox) | the plots of `make doc` |
 | Magic 8.3 | layout, with the kit's Magic technology |
 | xschem 3.4 | schematics and netlists |
 | netgen | LVS, run by `signoff` |
