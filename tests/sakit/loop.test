@@ -97,6 +97,20 @@ test loop-2 {the same seed gives the same codes and another seed others} -body {
     list [expr {$one eq $again}] [expr {$one eq $other}] [llength $one]
 } -result {1 0 2048}
 
+proc halfstep {state step} {
+    lappend ::steps $step
+    expr {$state + 0.5 * $step}
+}
+
+test loop-4 {an integrator update replaces the ideal sum and sees the ideal step} -body {
+    set ::steps {}
+    set coefficients [sakit::loop::coefficients $second {1.0 1.0} {0.0}]
+    set impulse {1.0 0.0 0.0}
+    set result [sakit::loop::run $coefficients {0.0 0.0 0.0} [list sakit::loop::forced $impulse] \
+        {halfstep sakit::loop::ideal}]
+    list $::steps [lindex [dict get $result x] 0] [lindex [dict get $result x] 1]
+} -result {{0.0 -1.0 0.0} {0.0 -0.5 -0.5} {0.0 -0.5 -1.0}}
+
 # With the quantizer error white over one 80 mV LSB, the in-band error of
 # (1 - z^-1)^2 is (LSB^2 / 12) pi^4 / (5 OSR^5), and a sine of amplitude A
 # carries A^2 / 2. At OSR 32 that is 87.6 dB + level. We set the band after
