@@ -62,9 +62,16 @@ proc sakit::readdict {key path what} {
     return $text
 }
 
-# rule is {kind least greatest}, kind int or real
+# rule is {int least greatest}, {real least greatest} or {word allowed ...}
 proc sakit::checkvalue {name value rule} {
-    lassign $rule kind least greatest
+    set rest [lassign $rule kind]
+    if {$kind eq "word"} {
+        if {$value ni $rest} {
+            sakit::fail "$name = $value: Sakit realises [join $rest {, }] only"
+        }
+        return
+    }
+    lassign $rest least greatest
     if {$kind eq "int"} {
         set good [string is entier -strict $value]
     } else {
@@ -75,6 +82,21 @@ proc sakit::checkvalue {name value rule} {
     }
     if {$value < $least || $value > $greatest} {
         sakit::fail "$name = $value: out of range $least to $greatest"
+    }
+}
+
+# Every key of the schema is needed and no other is taken
+proc sakit::checkkeys {prefix values schema needed} {
+    dict for {key value} $values {
+        if {![dict exists $schema $key]} {
+            sakit::fail "$prefix$key = $value: unknown key"
+        }
+    }
+    dict for {key rule} $schema {
+        if {![dict exists $values $key]} {
+            sakit::fail "$prefix$key = (missing): $needed"
+        }
+        sakit::checkvalue $prefix$key [dict get $values $key] $rule
     }
 }
 

@@ -33,18 +33,7 @@ proc sakit::sizes::check {sizes} {
         if {[catch {dict size $values}]} {
             sakit::fail "$cell = $values: not a dict of sizes"
         }
-        set expected [dict get $schema $cell]
-        dict for {key value} $values {
-            if {![dict exists $expected $key]} {
-                sakit::fail "$cell.$key = $value: unknown key"
-            }
-        }
-        dict for {key rule} $expected {
-            if {![dict exists $values $key]} {
-                sakit::fail "$cell.$key = (missing): every size of $cell is needed"
-            }
-            sakit::checkvalue $cell.$key [dict get $values $key] $rule
-        }
+        sakit::checkkeys $cell. $values [dict get $schema $cell] "every size of $cell is needed"
         sakit::sizes::rules $cell $values
     }
 }

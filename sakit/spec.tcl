@@ -1,5 +1,5 @@
 namespace eval sakit::spec {
-    # key {kind least greatest}; words take a list of allowed values instead
+    # key {kind least greatest}, or {word allowed ...}
     variable schema {
         order              {int 1 2}
         topology           {word crff}
@@ -19,24 +19,7 @@ namespace eval sakit::spec {
 proc sakit::spec::read {path} {
     variable schema
     set spec [sakit::readdict spec $path "a dict of modulator keys"]
-    dict for {key value} $spec {
-        if {![dict exists $schema $key]} {
-            sakit::fail "$key = $value: unknown key in $path"
-        }
-    }
-    dict for {key rule} $schema {
-        if {![dict exists $spec $key]} {
-            sakit::fail "$key = (missing): every key of the specification is needed ($path)"
-        }
-        set value [dict get $spec $key]
-        if {[lindex $rule 0] eq "word"} {
-            if {$value ni [lrange $rule 1 end]} {
-                sakit::fail "$key = $value: Sakit realises [join [lrange $rule 1 end] {, }] only"
-            }
-        } else {
-            sakit::checkvalue $key $value $rule
-        }
-    }
+    sakit::checkkeys "" $spec $schema "every key of the specification is needed ($path)"
 
     set low [dict get $spec supply_min_v]
     set nominal [dict get $spec supply_v]

@@ -17,17 +17,21 @@ proc sakit::system::settings {settings} {
 # Coefficients of the specification's loop with c_k = 1, checked against
 # the target NTF before anything is simulated
 proc sakit::system::coefficients {spec} {
-    variable taps
     set order [dict get $spec order]
     set target [sakit::loop::differentiator $order]
     set c [lrepeat $order 1.0]
     set g [lrepeat [expr {$order / 2}] 0.0]
     set coefficients [sakit::loop::coefficients $target $c $g]
+    return [list $coefficients [sakit::system::ntf_check $coefficients $target]]
+}
+
+proc sakit::system::ntf_check {coefficients target} {
+    variable taps
     set error [sakit::loop::ntf_error $coefficients $target $taps]
     if {$error > 1e-9} {
         sakit::fail "coefficients = $coefficients: NTF impulse response off the target by $error"
     }
-    return [list $coefficients $error]
+    return $error
 }
 
 # The tone sits on an odd bin near a fifth of the band, so its period
@@ -36,16 +40,21 @@ proc sakit::system::tone {band} {
     expr {2 * ($band / 10) + 1}
 }
 
+# In-band bins and tone bin of a record
+proc sakit::system::record {points osr} {
+    set band [sakit::spectrum::band $points $osr]
+    if {$band < 10} {
+        sakit::fail "points = $points: only $band in-band bins at OSR $osr, 10 needed"
+    }
+    return [list $band [sakit::system::tone $band]]
+}
+
 # One run of the behavioural loop: a sine on an FFT bin, a warm-up that
 # is thrown away, then the record. The seed sets the sine's phase and the
 # integrators' start states.
 proc sakit::system::simulate {spec coefficients osr level points seed} {
     variable warmup
-    set band [sakit::spectrum::band $points $osr]
-    if {$band < 10} {
-        sakit::fail "points = $points: only $band in-band bins at OSR $osr, 10 needed"
-    }
-    set tone [sakit::system::tone $band]
+    lassign [sakit::system::record $points $osr] band tone
     set levels [expr {1 << [dict get $spec bits]}]
     set fullscale [dict get $spec full_scale_v]
     set order [dict get $spec order]
@@ -123,6 +132,8 @@ proc sakit::system::run {settings} {
     set target [dict get $spec thermal_snr_db]
     set least [sakit::bounds::bits $order $osr $target]
     lassign [sakit::system::coefficients $spec] coefficients error
+    sakit::system::record $points $osr
+    sakit::system::record $points [dict get $thesis osr]
 
     set own [sakit::system::sweep $spec $coefficients $osr $points $seed]
     set prototype [sakit::system::sweep $spec $coefficients [dict get $thesis osr] $points $seed]

@@ -39,6 +39,16 @@ test coefficients-5 {a coefficient off by 0.1% is caught by the impulse response
     list [expr {$low > 1e-4}] [expr {$high > 1e-4}]
 } -result {1 1}
 
+# a1 off by d moves the impulse response by 3 d at most, (1 - z^-1)^3 d z^-1
+test coefficients-9 {the NTF check passes 0.9e-9 and fails 1.2e-9 off the target} -body {
+    set coefficients [sakit::loop::coefficients $second {1.0 1.0} {0.0}]
+    dict set coefficients a [list [expr {1.0 + 0.3e-9}] 1.0]
+    set inside [catch {sakit::system::ntf_check $coefficients $second}]
+    dict set coefficients a [list [expr {1.0 + 0.4e-9}] 1.0]
+    set outside [catch {sakit::system::ntf_check $coefficients $second} message]
+    list $inside $outside [string match "coefficients = *NTF impulse response off the target by*" $message]
+} -result {0 1 1}
+
 test coefficients-6 {a and c swapped between the integrators is caught} -body {
     set coefficients [dict create a {2.0 1.0} b {1.0 0.0 1.0} c {1.0 0.5} g {0.0}]
     expr {[sakit::loop::ntf_error $coefficients $second 64] > 0.1}

@@ -75,8 +75,8 @@ test spectrum-7 {a tone on the band edge or next to DC} -body {
     set power [sakit::spectrum::power [sine 4096 51 1.0]]
     list [catch {sakit::spectrum::sqnr $power 256 256} edge] $edge \
         [catch {sakit::spectrum::sqnr $power 256 1} low] $low \
-        [catch {sakit::spectrum::sqnr $power 256 255}]
-} -result {1 {tone = 256: must lie on bins 2 to 255 of the band} 1 {tone = 1: must lie on bins 2 to 255 of the band} 0}
+        [catch {sakit::spectrum::sqnr $power 256 255}] [catch {sakit::spectrum::sqnr $power 256 2}]
+} -result {1 {tone = 256: must lie on bins 2 to 255 of the band} 1 {tone = 1: must lie on bins 2 to 255 of the band} 0 0}
 
 test spectrum-8 {no noise at all is no SQNR} -body {
     set power [lrepeat 2049 0.0]

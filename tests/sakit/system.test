@@ -76,7 +76,9 @@ test options-1 {bad loop and system options are one line naming them} -body {
         {loop --level loud} {level = loud: not a number*}
         {loop --osr 1} {osr = 1: out of range 2 to*}
         {loop --points 1024 --osr 96} {points = 1024: only 5 in-band bins at OSR 96, 10 needed}
+        {loop --points 1024 --osr 52} {points = 1024: only 9 in-band bins at OSR 52, 10 needed}
         {system --points 3000} {points = 3000: not a power of two}
+        {system --points 1024} {points = 1024: only 5 in-band bins at OSR 96, 10 needed}
         {system --sizes x} {option = --sizes: unknown*}
         {system extra} {argument = extra: unexpected*}
         {loop --codes} {option --codes = (missing): needs a value}
@@ -86,6 +88,11 @@ test options-1 {bad loop and system options are one line naming them} -body {
     }
     lsort -unique $results
 } -result {{1 1 1}}
+
+test loop-limits-1 {the edges that are allowed: 0 dBFS and exactly 10 in-band bins} -body {
+    lassign [run_sakit loop --points 1024 --osr 51 --level 0] code output
+    list $code [string match "sqnr_db = * (level 0 dBFS, osr 51, points 1024, seed 1, tone bin 3)" $output]
+} -result {0 1}
 
 test loop-codes-2 {codes that cannot be written fail with one line} -body {
     lassign [failing loop --points 1024 --codes [file join [temporaryDirectory] no_such_folder codes.txt]] code lines output
