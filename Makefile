@@ -14,6 +14,7 @@ NAME := $(basename $(notdir $(SPEC)))
 SYSTEM := build/system/$(NAME).tcl
 STREAMS := $(foreach level,-40 -10 -1.5,build/system/stream_$(level).txt)
 PACKAGE := $(wildcard sakit/*.tcl)
+RUN := build/system/run_$(POINTS)_$(SEED)
 
 .PHONY: all layout netlist system independent bench doc test clean
 
@@ -29,15 +30,20 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl $(SIZES) $(PACKAGE)
 build/spice/%.spice: xschem/%.sch layout/%.tcl $(SIZES) $(PACKAGE)
 	$(SAKIT) netlist --sizes $(SIZES) $*
 
-$(SYSTEM): $(SPEC) $(PACKAGE)
+# A stamp named after the record length and seed, so that changing either
+# reruns the loop
+$(RUN):
+	mkdir -p build/system
+	rm -f build/system/run_*
+	touch $@
+
+$(SYSTEM): $(SPEC) $(PACKAGE) $(RUN)
 	$(SAKIT) system --spec $(SPEC) --points $(POINTS) --seed $(SEED)
 
-build/system/stream_%.txt: $(SPEC) $(PACKAGE)
-	mkdir -p build/system
+build/system/stream_%.txt: $(SPEC) $(PACKAGE) $(RUN)
 	$(SAKIT) loop --spec $(SPEC) --level $* --points $(POINTS) --seed $(SEED) --codes $@
 
-build/system/spectrum_%.tsv: $(SPEC) $(PACKAGE)
-	mkdir -p build/system
+build/system/spectrum_%.tsv: $(SPEC) $(PACKAGE) $(RUN)
 	$(SAKIT) loop --spec $(SPEC) --level $* --points $(POINTS) --seed $(SEED) --spectrum $@
 
 # The OSR and level count are given here rather than read from Sakit, so

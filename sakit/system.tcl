@@ -49,21 +49,20 @@ proc sakit::system::record {points osr} {
     return [list $band [sakit::system::tone $band]]
 }
 
-# One run of the behavioural loop: a sine on an FFT bin, a warm-up that
-# is thrown away, then the record. The seed sets the sine's phase and the
-# integrators' start states.
-proc sakit::system::simulate {spec coefficients osr level points seed} {
+# Input of one run: a sine on an FFT bin, preceded by a warm-up that is
+# thrown away. The seed sets the sine's phase and the integrators' start
+# states.
+proc sakit::system::stimulus {spec osr level points seed} {
     variable warmup
     lassign [sakit::system::record $points $osr] band tone
     set levels [expr {1 << [dict get $spec bits]}]
     set fullscale [dict get $spec full_scale_v]
-    set order [dict get $spec order]
 
     expr {srand($seed)}
     set phase [expr {2.0 * acos(-1) * rand()}]
     set lsb [expr {2.0 * $fullscale / ($levels - 1)}]
     set states {}
-    for {set k 0} {$k < $order} {incr k} {
+    for {set k 0} {$k < [dict get $spec order]} {incr k} {
         lappend states [expr {$lsb * (rand() - 0.5)}]
     }
 
@@ -73,8 +72,17 @@ proc sakit::system::simulate {spec coefficients osr level points seed} {
     for {set n -$warmup} {$n < $points} {incr n} {
         lappend inputs [expr {$amplitude * sin($step * $n + $phase)}]
     }
-    set result [sakit::loop::run $coefficients $inputs \
-        [list sakit::loop::quantize $levels $fullscale] {} $states]
+    return [dict create inputs $inputs states $states band $band tone $tone \
+        quantizer [list sakit::loop::quantize $levels $fullscale]]
+}
+
+proc sakit::system::simulate {spec coefficients osr level points seed} {
+    variable warmup
+    set stimulus [sakit::system::stimulus $spec $osr $level $points $seed]
+    set band [dict get $stimulus band]
+    set tone [dict get $stimulus tone]
+    set result [sakit::loop::run $coefficients [dict get $stimulus inputs] \
+        [dict get $stimulus quantizer] {} [dict get $stimulus states]]
     set v [lrange [dict get $result v] $warmup end]
     set codes [lrange [dict get $result code] $warmup end]
     set power [sakit::spectrum::power $v]

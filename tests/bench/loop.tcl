@@ -6,24 +6,20 @@ package require sakit
 set points 65536
 set spec [sakit::spec::read [file join $root specs reference.tcl]]
 lassign [sakit::system::coefficients $spec] coefficients
-set levels [expr {1 << [dict get $spec bits]}]
-set fullscale [dict get $spec full_scale_v]
-set band [sakit::spectrum::band $points [dict get $spec osr]]
-set tone [sakit::system::tone $band]
-set amplitude [expr {$fullscale * pow(10.0, -1.5 / 20.0)}]
-set inputs {}
-for {set n 0} {$n < $points} {incr n} {
-    lappend inputs [expr {$amplitude * sin(2.0 * acos(-1) * $tone * $n / $points)}]
-}
+set stimulus [sakit::system::stimulus $spec [dict get $spec osr] -1.5 $points 1]
+set samples [llength [dict get $stimulus inputs]]
 
 set start [clock microseconds]
-set result [sakit::loop::run $coefficients $inputs [list sakit::loop::quantize $levels $fullscale]]
+set result [sakit::loop::run $coefficients [dict get $stimulus inputs] \
+    [dict get $stimulus quantizer] {} [dict get $stimulus states]]
 set looptime [expr {([clock microseconds] - $start) / 1000.0}]
 
+set record [lrange [dict get $result v] end-[expr {$points - 1}] end]
 set start [clock microseconds]
-set power [sakit::spectrum::power [dict get $result v]]
+set power [sakit::spectrum::power $record]
 set ffttime [expr {([clock microseconds] - $start) / 1000.0}]
 
-puts [format "bench loop: %d samples, order %d, %.0f ms" $points [dict get $spec order] $looptime]
+puts [format "bench loop: %d samples with the warm-up, order %d, %.0f ms" $samples [dict get $spec order] $looptime]
 puts [format "bench fft: %d points with the Hann window, %.0f ms" $points $ffttime]
-puts [format "bench check: SQNR %.1f dB at -1.5 dBFS" [sakit::spectrum::sqnr $power $band $tone]]
+puts [format "bench check: SQNR %.1f dB at -1.5 dBFS" \
+    [sakit::spectrum::sqnr $power [dict get $stimulus band] [dict get $stimulus tone]]]
