@@ -129,4 +129,4 @@ The SQNR is a figure that `signoff` does not simulate, so it is computed a secon
 
 ## Benchmark
 
-`make bench` times one 65536-sample run of the loop and its FFT on their own. Two runs one after the other at commit 892c64f gave 421 ms and 618 ms for the loop and 1684 ms and 1694 ms for the FFT with its window. The whole sweep, 41 levels at two OSRs with 16384 points each, took 45 s in the run above.
+`make bench` times one loop run of 65536 points (66560 samples with the warm-up) and its FFT on their own, with the same stimulus as the sweep. Two runs one after the other at commit 34f999f gave 531 ms and 442 ms for the loop and 1602 ms and 1619 ms for the FFT with its window. The whole sweep, 41 levels at two OSRs with 16384 points each, took 45 s in the run above.
