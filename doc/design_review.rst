@@ -82,8 +82,8 @@ that cover it, is held by ``sakit:review:design_review_table``.
      - The tail is cut to 0.7 mA and each PMOS top source carries 0.4 mA, so
        every sink carries 1.1 mA and the pair runs near gm/ID 17. Sakit
        rejects a sizing in which a sink carries less than the tail. The
-       switch drives move to their own supply DVDD, and the supply row reads
-       VDD only.
+       switch drives move to their own supply DVDD. The supply row was to
+       read VDD only, which R12 below reverses.
      - A sizing test with a sink just under the tail, and the settle and
        supply benches. None exists yet. They are pending as
        ``sakit:sizing:int1``, ``int1:spec:settling*`` and
@@ -155,6 +155,72 @@ that cover it, is held by ``sakit:review:design_review_table``.
        yet. They are pending as ``int1:spec:dc_gain*`` and
        ``int1:spec:phase_margin*``, and the extraction itself as
        ``int1:pex:int1_ota``.
+
+Second review
+-------------
+
+A second reader took the same plan and the specification and brought three
+more cases, worked by hand with nothing simulated. We redid the arithmetic of
+each and traced it through the plan, and all three held. The plan now carries
+the fixes below, and our notes Drawn cells of the first integrator state the
+rules in their section Cells still to draw. No block that these cases touch exists yet (int1,
+int1_ota and their step, loop and supply benches), so no simulation could show
+them here, and each stays on the pending list under the row named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 31 7 29 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - Nothing fixed which reference a DAC code of 1 selects. In phase 2 the
+       bottom plate of Cs falls from the input to VCM while a DAC unit rises
+       from VCM to its reference, so the two enter with opposite signs, and
+       only VREFP on the P side makes the DAC subtract. Built the other way,
+       the modulator has positive feedback. The settle bench (zero input,
+       output against its own value at 40 ns), the cm and supply benches and
+       LVS would all still pass, and so would an integrator with half of its
+       DAC units stuck, whose smaller step settles sooner.
+     - High
+     - D[k] = 1 connects unit k to VREFP on the P side and to VREFN on the
+       N side in phase 2. One period then moves the differential output by
+       (Cs/Ci)(VINP - VINN) - (Cu/Ci) Σ (2 D[k] - 1)(VREFP - VREFN), so
+       code 15 at zero input gives -c1 × 0.6 V. A step bench on int1
+       compares the sign and size of each step with this formula for known
+       inputs and codes.
+     - The step bench, a row of our own sign-off configuration that comes
+       with int1. It is held by ``int1:spec:settling*``, the row of the
+       integrator's own benches.
+   * - R11
+     - The loop bench was to add the capacitors inside the integrator,
+       compensation among them, around int1_ota, where the compensation
+       capacitors are drawn. With one non-dominant pole, 50° uncompensated
+       and 60° at 0.75 pF put the bare load at 0.52 pF. A 0.12 pF
+       compensation capacitor then gives 0.64 pF and 55.9°, while the bench
+       counts it twice, sees 0.76 pF and passes the 60° row.
+     - High
+     - The compensation capacitors belong to int1_ota. The loads file keeps
+       a set of what lies outside int1_ota (Ci, the CMFB capacitors, the
+       integrator wiring and the external loads) as cap_cmim devices that
+       follow the capacitor corner, and the loop bench adds only that set.
+     - The loop bench at ff_cold on the extracted OTA, and a test that the
+       OTA's set in the loads file holds no compensation capacitor. They are
+       held by ``int1:spec:phase_margin*`` and ``sakit:system:cl_beta``
+       (the split of the output load into its three sets).
+   * - R12
+     - The supply bench averaged VDD alone, although int1 also draws DVDD
+       for its switch drives. At 1.97 mA on VDD, 1 pF of drive capacitance
+       switched from 1.2 V at 40 MHz adds 0.048 mA on DVDD, so the block
+       draws 2.02 mA and the row passes.
+     - Medium
+     - supply.idd_ma is the sum of the VDD and DVDD currents, each printed
+       beside it, and the drives are part of the current budget.
+     - The supply bench on the extracted int1, held by
+       ``int1:spec:supply_current*``.
 
 Any later change to the architecture goes through the same review, and its
 findings are added to this table.

@@ -30,6 +30,29 @@ Every active unit's top plate is on TOP, which goes to the OTA's virtual-ground 
 | BI | Metal3, below the array | Ci bottom plates, to the OTA output |
 | VSS | TopMetal1, left edge | both plates of every dummy |
 
+## Cells still to draw
+
+int1_ota and int1 are not drawn yet. Three rules from the second design review fix what they are, and the benches will hold them.
+
+int1_ota holds its compensation capacitor on each output. Every capacitor that int1 puts around the OTA (Ci, the CMFB capacitors and the integrator wiring) lies outside that cell, and the OTA's benches take those from the loads file's set for int1_ota, so nothing is counted in both the cell and the bench.
+
+In int1 the DAC code has one sense. In phase 1 every DAC unit's bottom plate returns to VCM. In phase 2, D[k] = 1 takes unit k to VREFP on the P side and to VREFN on the N side, and D[k] = 0 does the opposite. Cs samples the input in phase 1 and its bottom plate goes to VCM in phase 2, so the input and the DAC enter with opposite signs and the loop subtracts. One period moves the differential output by
+
+    dVout = (Cs/Ci) (VINP - VINN) - (Cu/Ci) sum over k of (2 D[k] - 1) (VREFP - VREFN)
+
+with Cu the DAC unit, so with the first cut above (Cs 15 units, Ci 23 units) code 15 at zero input moves the output by -(15/23) × 0.6 V = -0.39 V. The step bench compares each step of int1 with this formula, sign included.
+
+Every switch gate in int1 is driven by a buffer on DVDD inside the cell. supply.idd_ma is the sum of the VDD, DVDD and IBIAS currents, with each part printed beside it.
+
+The pins of int1 that these rules name:
+
+| pin | dir | use |
+|---|---|---|
+| VDD | supply | OTA |
+| DVDD | supply | switch drives |
+| VREFP, VREFN | in | DAC references |
+| D[14:0] | in | thermometer code, valid in phase 2; D[k] = 1 selects VREFP on the P side |
+
 ## Sign-off figures
 
 From `signoff run signoff/int1.toml` on commit 9d0cb22 (SIGNOFF OPEN, with drc, lvs and pex passing for both cells):
