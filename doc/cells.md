@@ -32,7 +32,7 @@ Every active unit's top plate is on TOP, which goes to the OTA's virtual-ground 
 
 ## Cells still to draw
 
-int1_ota and int1 are not drawn yet. Three rules from the second design review fix what they are, and the benches will hold them.
+int1_ota and int1 are not drawn yet. Three rules from the design review fix what they are, and the benches will hold them.
 
 int1_ota holds its compensation capacitor on each output. Every capacitor that int1 puts around the OTA (Ci, the CMFB capacitors and the integrator wiring) lies outside that cell, and the OTA's benches take those from the loads file's set for int1_ota, so nothing is counted in both the cell and the bench.
 
