@@ -187,11 +187,10 @@ them here, and each stays on the pending list under the row named beside it.
        DAC units stuck, whose smaller step settles sooner.
      - High
      - D[k] = 1 connects unit k to VREFP on the P side and to VREFN on the
-       N side in phase 2. One period then moves the differential output by
-       (Cs/Ci)(VINP - VINN) - (Cu/Ci) Σ (2 D[k] - 1)(VREFP - VREFN), so
-       code 15 at zero input gives -c1 × 0.6 V. A step bench on int1
-       compares the sign and size of each step with this formula for known
-       inputs and codes.
+       N side in phase 2, so code 15 at zero input moves the output by
+       -c1 × 0.6 V. A step bench on int1 compares the sign and size of each
+       step, for known inputs and codes, with the step formula of Drawn
+       cells of the first integrator (section Cells still to draw).
      - The step bench, a row of our own sign-off configuration that comes
        with int1. It is held by ``int1:spec:settling*``, the row of the
        integrator's own benches.
