@@ -59,7 +59,26 @@ proc sakit::readdict {key path what} {
     if {[catch {dict size $text}]} {
         sakit::fail "$key = $path: not $what"
     }
+
+    # A dict keeps only the last of two equal keys, so a repeated entry
+    # would be dropped without a word.
+    set twice [sakit::repeated $text]
+    if {$twice ne ""} {
+        sakit::fail "$key = $path: $twice is given twice"
+    }
     return $text
+}
+
+# First key of a key-value list that appears more than once, or ""
+proc sakit::repeated {pairs} {
+    set seen {}
+    foreach {name value} $pairs {
+        if {[dict exists $seen $name]} {
+            return $name
+        }
+        dict set seen $name 1
+    }
+    return ""
 }
 
 # rule is {int least greatest}, {real least greatest} or {word allowed ...}

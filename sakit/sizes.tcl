@@ -20,18 +20,30 @@ namespace eval sakit::sizes {
 # Sizes are a dict of cells, each a dict of sizes.
 proc sakit::sizes::read {path} {
     set sizes [sakit::readdict sizes $path "a dict of cells"]
+    if {[dict size $sizes] == 0} {
+        sakit::fail "sizes = $path: names no cell (cells: [join [sakit::sizes::known] {, }])"
+    }
     sakit::sizes::check $sizes
     return $sizes
+}
+
+proc sakit::sizes::known {} {
+    variable schema
+    return [dict keys $schema]
 }
 
 proc sakit::sizes::check {sizes} {
     variable schema
     dict for {cell values} $sizes {
         if {![dict exists $schema $cell]} {
-            sakit::fail "cell = $cell: unknown (cells: [join [dict keys $schema] {, }])"
+            sakit::fail "cell = $cell: unknown (cells: [join [sakit::sizes::known] {, }])"
         }
         if {[catch {dict size $values}]} {
             sakit::fail "$cell = $values: not a dict of sizes"
+        }
+        set twice [sakit::repeated $values]
+        if {$twice ne ""} {
+            sakit::fail "$cell.$twice = [dict get $values $twice]: given twice"
         }
         sakit::checkkeys $cell. $values [dict get $schema $cell] "every size of $cell is needed"
         sakit::sizes::rules $cell $values

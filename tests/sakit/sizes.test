@@ -75,6 +75,44 @@ test sizes-13 {the sizes file is never evaluated} -body {
     file exists $marker
 } -result 0
 
+test sizes-14 {an empty sizes file} -body {
+    lassign [sizes_error [file join $cases sizes_empty.tcl]] code lines output
+    list $code $lines [string match "sakit: sizes = *sizes_empty.tcl: names no cell (cells: int1_pair, int1_caparray)" $output]
+} -result {1 1 1}
+
+test sizes-15 {a sizes file of comments only} -body {
+    lassign [sizes_error [file join $cases sizes_comments_only.tcl]] code lines output
+    list $code $lines [string match "sakit: sizes = *sizes_comments_only.tcl: names no cell*" $output]
+} -result {1 1 1}
+
+test sizes-16 {/dev/null as the sizes file} -body {
+    set out [makeDirectory out_null]
+    lassign [run_sakit layout --sizes /dev/null --out $out] code output
+    list $code [llength [split $output \n]] $output [glob -nocomplain -directory $out *]
+} -result {1 1 {sakit: sizes = /dev/null: names no cell (cells: int1_pair, int1_caparray)} {}}
+
+test sizes-17 {a sizes file without the cell that was asked for} -body {
+    set out [makeDirectory out_other]
+    lassign [run_sakit layout --sizes [file join $cases sizes_caparray_only.tcl] --out $out int1_pair] code output
+    list $code $output [glob -nocomplain -directory $out *]
+} -result {1 {sakit: cell = int1_pair: not in the sizes file} {}}
+
+test sizes-18 {a cell given twice} -body {
+    lassign [sizes_error [file join $cases sizes_pair_twice.tcl]] code lines output
+    list $code $lines [string match "sakit: sizes = *sizes_pair_twice.tcl: int1_pair is given twice" $output]
+} -result {1 1 1}
+
+test sizes-19 {a size given twice in one cell} -body {
+    lassign [sizes_error [file join $cases sizes_key_twice.tcl]] code lines output
+    list $code $lines $output
+} -result {1 1 {sakit: int1_pair.fingers = 64: given twice}}
+
+test sizes-20 {the netlist command refuses an empty sizes file too} -body {
+    set out [makeDirectory out_null_netlist]
+    lassign [run_sakit netlist --sizes [file join $cases sizes_empty.tcl] --out $out] code output
+    list $code [string match "sakit: sizes = *: names no cell*" $output] [glob -nocomplain -directory $out *]
+} -result {1 1 {}}
+
 test untouched-1 {bad sizes leave earlier results in place} -body {
     set out [makeDirectory out_kept]
     file mkdir [file join $out gds]

@@ -22,6 +22,14 @@ test spec-3 {a garbled specification} -body {
     list $code $lines [string match "*spec = *spec_garbled.tcl: not a dict*" $output]
 } -result {1 1 1}
 
+test spec-3.1 {a key given twice} -body {
+    set channel [open [file join $root specs reference.tcl]]
+    set text [read $channel]
+    close $channel
+    lassign [spec_error [makeFile "$text\nosr 64" osr_twice.tcl]] code lines output
+    list $code $lines [string match "sakit: spec = *osr_twice.tcl: osr is given twice" $output]
+} -result {1 1 1}
+
 test spec-4 {an unknown key} -body {
     lassign [spec_error [spec_with osr_band 5]] code lines output
     list $code $lines [string match "*osr_band = 5: unknown key*" $output]

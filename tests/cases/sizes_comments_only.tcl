@@ -1,0 +1,1 @@
+# Sizes of the first integrator, not filled in yet
