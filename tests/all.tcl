@@ -16,21 +16,68 @@ if {[file exists $missfile]} {
     close $channel
 }
 
+# Files of the work tree outside build/ and .git
+proc tree_files {folder} {
+    set found {}
+    foreach path [glob -nocomplain -directory $folder -types {f l} * .*] {
+        lappend found $path
+    }
+    foreach path [glob -nocomplain -directory $folder -types d * .*] {
+        if {[file tail $path] ni {build .git . ..}} {
+            lappend found {*}[tree_files $path]
+        }
+    }
+    return [lsort $found]
+}
+
+# Suites and work tree default to this checkout; the harness test gives its own
+lassign $argv suites root
+if {$suites eq ""} {
+    set suites [file join $here sakit]
+}
+if {$root eq ""} {
+    set root [file dirname $here]
+}
+set root [file normalize $root]
+set before [tree_files $root]
+
 set failed {}
 set passed 0
-foreach file [lsort [glob -directory [file join $here sakit] *.test]] {
+foreach file [lsort [glob -directory $suites *.test]] {
     set output [exec -ignorestderr [info nameofexecutable] $file -verbose "pass error" 2>@1]
     puts $output
+    set printed 0
     foreach line [split $output \n] {
         if {[regexp {^==== (\S+) .*FAILED$} $line -> name]} {
             lappend failed $name
         } elseif {[regexp {^\+\+\+\+ (\S+) PASSED$} $line -> name]} {
-            incr passed
+            incr printed
         }
     }
-    if {![regexp {Total\s+\d+} $output]} {
+    incr passed $printed
+
+    # The tally must agree with the lines printed, and nothing may be skipped
+    if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total tallied skipped]} {
         puts "$file: no tally, so counted as a failure"
         lappend failed [file tail $file]
+    } elseif {$total == 0 || $tallied != $printed || $skipped > 0} {
+        puts "$file: tally of $total run, $tallied passed and $skipped skipped against $printed passes printed, so counted as a failure"
+        lappend failed [file tail $file]
+    }
+}
+
+# A suite that writes outside build/ fails the run
+set after [tree_files $root]
+foreach path $after {
+    if {$path ni $before} {
+        puts "work tree: [file join {*}[lrange [file split $path] [llength [file split $root]] end]] was written by the tests"
+        lappend failed work-tree
+    }
+}
+foreach path $before {
+    if {$path ni $after} {
+        puts "work tree: [file join {*}[lrange [file split $path] [llength [file split $root]] end]] was removed by the tests"
+        lappend failed work-tree
     }
 }
 

@@ -5,6 +5,10 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 set sakit [file join $root bin sakit]
 set cases [file join $root tests cases]
 
+# Scratch files of each suite go to its own folder under build/, so a test
+# run leaves the work tree as it found it
+configure -tmpdir [file join $root build tests [file rootname [file tail $::argv0]]] {*}$::argv
+
 # Run sakit and return {exit-code output}
 proc run_sakit {args} {
     set status [catch {exec -ignorestderr [info nameofexecutable] $::sakit {*}$args 2>@1} output options]

@@ -4,10 +4,14 @@ package require sakit
 
 proc rewritten {params} {
     set target [file join [temporaryDirectory] rewritten.sch]
-    sakit::views::rewrite [file join $::cases rewrite.sch] $target $params
-    set channel [open $target]
-    set text [read $channel]
-    close $channel
+    try {
+        sakit::views::rewrite [file join $::cases rewrite.sch] $target $params
+        set channel [open $target]
+        set text [read $channel]
+        close $channel
+    } finally {
+        file delete $target
+    }
     return $text
 }
 
