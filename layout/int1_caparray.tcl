@@ -43,33 +43,69 @@ proc caparray_size {sizes key kind} {
     return $value
 }
 
-# Core grid: the smallest ring-included array whose sides stay within 1:3,
-# taking an odd side wherever a group count is odd, because a group of odd
-# count can only be centred exactly along an odd side.
-proc caparray_core {counts} {
+# Candidate cores in the order they are tried: ring-included area first,
+# then the squarer core, then the wider one. Sides stay within 1:3 and
+# every filler must find a place on the core boundary.
+proc caparray_cores {counts} {
     set total [tcl::mathop::+ {*}$counts]
-    set best {}
-    for {set rows 1} {$rows * $rows <= $total} {incr rows} {
-        set columns [expr {($total + $rows - 1) / $rows}]
-        if {$columns > 3 * $rows} {
-            continue
-        }
-        set exact 1
-        foreach side [list $columns $rows] {
-            if {$side % 2 == 0} {
-                foreach count $counts {
-                    if {$count % 2 != 0} {
-                        set exact 0
-                    }
-                }
+    set cores {}
+    for {set rows 1} {$rows <= $total + 6} {incr rows} {
+        set least [expr {max(($total + $rows - 1) / $rows, ($rows + 2) / 3)}]
+        for {set columns $least} {$columns <= 3 * $rows} {incr columns} {
+            if {max($columns - 2, 0) * max($rows - 2, 0) > $total} {
+                break
             }
-        }
-        set key [list [expr {!$exact}] [expr {($columns + 2) * ($rows + 2)}] [expr {$columns - $rows}]]
-        if {$best eq "" || [caparray_before $key [lindex $best 0]]} {
-            set best [list $key $columns $rows]
+            lappend cores [list [expr {($columns + 2) * ($rows + 2)}] [expr {abs($columns - $rows)}] \
+                [expr {$rows > $columns}] $columns $rows]
         }
     }
-    return [lrange $best 1 2]
+    foreach index {2 1 0} {
+        set cores [lsort -integer -index $index $cores]
+    }
+    set result {}
+    foreach core $cores {
+        lappend result [lrange $core 3 4]
+    }
+    return $result
+}
+
+# Any odd count, fillers included, needs odd sides, because along an even
+# side every doubled coordinate is odd. A single filler can never be
+# centred, as the centre cell is not on the boundary.
+proc caparray_centrable {counts columns rows} {
+    set fillers [expr {$columns * $rows - [tcl::mathop::+ {*}$counts]}]
+    if {$fillers == 1} {
+        return 0
+    }
+    if {$columns % 2 == 0 || $rows % 2 == 0} {
+        foreach count [linsert $counts end $fillers] {
+            if {$count % 2 != 0} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# Core grid and its centred arrangement, from the first candidate that can
+# be centred. Without one, the smallest candidate is returned with an empty
+# arrangement, so that its offsets can be named.
+proc caparray_choose {counts} {
+    set cores [caparray_cores $counts]
+    foreach core $cores {
+        lassign $core columns rows
+        if {![caparray_centrable $counts $columns $rows]} {
+            continue
+        }
+        try {
+            return [list $columns $rows [caparray_arrange $counts $columns $rows 1]]
+        } trap {CAPARRAY PLAN} {} {}
+    }
+    return [list {*}[lindex $cores 0] {}]
+}
+
+proc caparray_core {counts} {
+    return [lrange [caparray_choose $counts] 0 1]
 }
 
 proc caparray_before {first second} {
@@ -99,32 +135,139 @@ proc caparray_alike {group columns rows k g} {
     return $alike
 }
 
-# An odd filler count keeps a zero sum only through three boundary cells
-# whose coordinates add up to zero, where the grid has them.
-proc caparray_filler_triple {group candidates xs ys} {
-    set free {}
-    foreach k $candidates {
-        if {[lindex $group $k] eq ""} {
-            lappend free $k
-            set at([lindex $xs $k],[lindex $ys $k]) $k
+# Interior cells next to boundary cell k, with their mirrors. A filler
+# there spoils them all for the DAC, which prefers mirror pairs of cells
+# away from fillers.
+proc caparray_shadow {columns rows k} {
+    set cells [expr {$columns * $rows}]
+    set i [expr {$k % $columns}]
+    set j [expr {$k / $columns}]
+    set shadow {}
+    foreach {di dj} {-1 -1 -1 0 -1 1 0 -1 0 1 1 -1 1 0 1 1} {
+        set ni [expr {$i + $di}]
+        set nj [expr {$j + $dj}]
+        if {$ni > 0 && $nj > 0 && $ni < $columns - 1 && $nj < $rows - 1} {
+            set n [expr {$nj * $columns + $ni}]
+            lappend shadow $n [expr {$cells - 1 - $n}]
         }
     }
-    foreach p $free {
-        foreach q $free {
-            if {$q <= $p} {
+    return $shadow
+}
+
+# Fillers sit on the core boundary, next to the ring that ties them to VSS.
+# An odd count keeps a zero sum only through three boundary cells whose
+# coordinates add up to zero. The triple and then each mirror pair are
+# taken where they cost the DAC the fewest interior cells, corners first
+# on a tie.
+proc caparray_fillers {columns rows xs ys edge fillers} {
+    set cells [expr {$columns * $rows}]
+    set group [lrepeat $cells ""]
+    set candidates [list 0 [expr {$cells - 1}] [expr {$columns - 1}] [expr {$cells - $columns}]]
+    for {set k 0} {$k < $cells} {incr k} {
+        if {[lindex $edge $k] && $k ni $candidates} {
+            lappend candidates $k
+        }
+    }
+    set index 0
+    foreach k $candidates {
+        set at([lindex $xs $k],[lindex $ys $k]) $k
+        set rank($k) [incr index]
+        set shadow($k) [caparray_shadow $columns $rows $k]
+    }
+    set lost [dict create]
+    set left $fillers
+
+    if {$left % 2 != 0 && $left >= 3} {
+        set best {}
+        foreach p $candidates {
+            foreach q $candidates {
+                if {$rank($q) <= $rank($p)} {
+                    continue
+                }
+                set x [expr {-[lindex $xs $p] - [lindex $xs $q]}]
+                set y [expr {-[lindex $ys $p] - [lindex $ys $q]}]
+                if {![info exists at($x,$y)] || $rank($at($x,$y)) <= $rank($q)} {
+                    continue
+                }
+                set r $at($x,$y)
+                set triple [list $p $q $r]
+                set cost [llength [lsort -unique [concat $shadow($p) $shadow($q) $shadow($r)]]]
+                if {$best eq "" || $cost < [lindex $best 0]} {
+                    set best [list $cost $triple]
+                }
+            }
+        }
+        if {$best ne ""} {
+            foreach k [lindex $best 1] {
+                lset group $k filler
+                foreach n $shadow($k) {
+                    dict set lost $n 1
+                }
+            }
+            incr left -3
+        }
+    }
+
+    while {$left >= 2} {
+        set best {}
+        foreach k $candidates {
+            set mirror [expr {$cells - 1 - $k}]
+            if {$mirror == $k || [lindex $group $k] ne "" || [lindex $group $mirror] ne ""} {
                 continue
             }
-            set x [expr {-[lindex $xs $p] - [lindex $xs $q]}]
-            set y [expr {-[lindex $ys $p] - [lindex $ys $q]}]
-            if {[info exists at($x,$y)] && $at($x,$y) > $q} {
-                foreach k [list $p $q $at($x,$y)] {
-                    lset group $k filler
-                }
-                return [list 1 $group]
+            set cost 0
+            foreach n [lsort -unique $shadow($k)] {
+                incr cost [expr {![dict exists $lost $n]}]
+            }
+            if {$best eq "" || $cost < [lindex $best 0]} {
+                set best [list $cost $k $mirror]
             }
         }
+        if {$best eq ""} {
+            break
+        }
+        foreach k [lrange $best 1 2] {
+            lset group $k filler
+            foreach n $shadow($k) {
+                dict set lost $n 1
+            }
+        }
+        incr left -2
     }
-    return [list 0 $group]
+
+    foreach k $candidates {
+        if {$left > 0 && [lindex $group $k] eq ""} {
+            lset group $k filler
+            incr left -1
+        }
+    }
+    if {$left > 0} {
+        return -code error -errorcode {CAPARRAY PLAN} "no room on the core boundary for $fillers fillers"
+    }
+    return $group
+}
+
+# Doubled coordinates, boundary flags and fillers of a core, then the
+# groups, with the DAC kept inside where that works. With exact set, only
+# a centred arrangement is accepted.
+proc caparray_arrange {counts columns rows exact} {
+    set cells [expr {$columns * $rows}]
+    set fillers [expr {$cells - [tcl::mathop::+ {*}$counts]}]
+    for {set k 0} {$k < $cells} {incr k} {
+        set i [expr {$k % $columns}]
+        set j [expr {$k / $columns}]
+        lappend xs [expr {2 * $i - ($columns - 1)}]
+        lappend ys [expr {2 * $j - ($rows - 1)}]
+        lappend edge [expr {$i == 0 || $j == 0 || $i == $columns - 1 || $j == $rows - 1}]
+    }
+    set start [caparray_fillers $columns $rows $xs $ys $edge $fillers]
+
+    foreach restrict {1 0} {
+        try {
+            return [list $xs $ys $edge {*}[caparray_assign $start $counts $columns $rows $xs $ys $edge $restrict [expr {!$exact}]]]
+        } trap {CAPARRAY PLAN} {message} {}
+    }
+    return -code error -errorcode {CAPARRAY PLAN} $message
 }
 
 proc caparray_centroid_cost {sums counts} {
@@ -135,22 +278,31 @@ proc caparray_centroid_cost {sums counts} {
     return $cost
 }
 
-# Groups 0, 1 and 2 (Cs, DAC, Ci) are dealt over the core cells that the
-# fillers leave, then swapped towards a common centroid. Core cell k is
-# column k % columns of row k / columns, and it pairs with its mirror
-# cells-1-k about the centre. Coordinates are doubled so sums stay integer.
-proc caparray_assign {group counts columns rows xs ys edge restrict} {
-    set cells [llength $group]
+proc caparray_sums {group xs ys} {
+    set sums {0 0 0 0 0 0}
+    foreach g $group x $xs y $ys {
+        if {$g ne "filler"} {
+            lset sums [expr {2 * $g}] [expr {[lindex $sums [expr {2 * $g}]] + $x}]
+            lset sums [expr {2 * $g + 1}] [expr {[lindex $sums [expr {2 * $g + 1}]] + $y}]
+        }
+    }
+    return $sums
+}
 
-    # DAC units stay off the core boundary and away from fillers where the
-    # interior has room. A neighbour's top plate adds about 0.05 fF to a
-    # unit's own capacitance, so only units with active neighbours all round
-    # match each other.
+# Cells open to DAC units: inner ones are off the core boundary, clean
+# ones also away from fillers. A neighbour's top plate adds about 0.05 fF
+# to a unit's own capacitance, so only units with active neighbours all
+# round match each other. Without restrict, or without room for the DAC
+# inside, every cell is open.
+proc caparray_inner {group columns rows edge restrict dac} {
+    set cells [llength $group]
     set inner {}
+    set clean {}
     for {set k 0} {$k < $cells} {incr k} {
         set i [expr {$k % $columns}]
         set j [expr {$k / $columns}]
         set good [expr {![lindex $edge $k]}]
+        lappend inner $good
         foreach {di dj} {-1 -1 -1 0 -1 1 0 -1 0 1 1 -1 1 0 1 1} {
             set ni [expr {$i + $di}]
             set nj [expr {$j + $dj}]
@@ -158,11 +310,410 @@ proc caparray_assign {group counts columns rows xs ys edge restrict} {
                 set good 0
             }
         }
-        lappend inner $good
+        lappend clean $good
     }
-    if {!$restrict || [tcl::mathop::+ {*}$inner] < [lindex $counts 1]} {
+    if {!$restrict || [tcl::mathop::+ {*}$inner] < $dac} {
         set inner [lrepeat $cells 1]
+        set clean $inner
     }
+    return [list $inner $clean]
+}
+
+# A zero-sum triple of pair cells and its mirror, for two odd groups that
+# find no centre cell. The side for the DAC must lie on inner cells. We
+# take the triple with a clean DAC side, then the one that hands the fewest
+# inner cells to Cs and Ci, then the one farthest out. Far out, the cells
+# next to the centre stay in mirror pairs, so the DAC numbering starts on
+# a pair.
+proc caparray_couple {group xs ys inner clean pairs dac_side} {
+    set cells [llength $group]
+    set free {}
+    foreach k $pairs {
+        lappend free $k [expr {$cells - 1 - $k}]
+    }
+    set free [lsort -integer $free]
+    foreach k $free {
+        set at([lindex $xs $k],[lindex $ys $k]) $k
+    }
+    set best {}
+    foreach p $free {
+        foreach q $free {
+            if {$q <= $p} {
+                continue
+            }
+            set x [expr {-[lindex $xs $p] - [lindex $xs $q]}]
+            set y [expr {-[lindex $ys $p] - [lindex $ys $q]}]
+            if {![info exists at($x,$y)] || $at($x,$y) <= $q} {
+                continue
+            }
+            set triple [list $p $q $at($x,$y)]
+            set mirror {}
+            foreach k $triple {
+                lappend mirror [expr {$cells - 1 - $k}]
+            }
+            foreach {side other} [list $triple $mirror $mirror $triple] {
+                set waste 0
+                set unclean 0
+                set nearest {}
+                foreach k $side {
+                    set norm [expr {[lindex $xs $k] ** 2 + [lindex $ys $k] ** 2}]
+                    if {$nearest eq "" || $norm < $nearest} {
+                        set nearest $norm
+                    }
+                    if {$dac_side} {
+                        if {![lindex $inner $k]} {
+                            set waste -1
+                            break
+                        }
+                        incr unclean [expr {![lindex $clean $k]}]
+                    } else {
+                        incr waste [lindex $inner $k]
+                    }
+                }
+                if {$waste < 0} {
+                    continue
+                }
+                foreach k $other {
+                    incr waste [lindex $inner $k]
+                }
+                set key [list $unclean $waste [expr {-$nearest}]]
+                if {$best eq "" || [caparray_before $key [lindex $best 0]]} {
+                    set best [list $key $side $other]
+                }
+            }
+        }
+    }
+    if {$best eq ""} {
+        return -code error -errorcode {CAPARRAY PLAN} "no zero-sum triple left"
+    }
+    return [lrange $best 1 2]
+}
+
+# Centred assignment. Every cell that is not in a free mirror pair belongs
+# to an odd atom: the centre cell, or the three cells left by a filler
+# triple. Each group of odd count takes an odd number of atoms and a group
+# of even count an even number, and where the atoms do not go round, one
+# more zero-sum triple and its mirror are cut out of the pairs. The rest
+# are dealt in pairs, so every sum is zero by construction.
+proc caparray_centred {group counts columns rows xs ys inner clean pairs singles} {
+    set cells [llength $group]
+    set centre [expr {$cells % 2 ? ($cells - 1) / 2 : -1}]
+
+    # Atoms fixed by the fillers
+    set atoms {}
+    set rest {}
+    foreach k $singles {
+        if {$k == $centre} {
+            lappend atoms [list $k]
+        } else {
+            lappend rest $k
+        }
+    }
+    if {[llength $rest] > 0} {
+        set x 0
+        set y 0
+        foreach k $rest {
+            incr x [lindex $xs $k]
+            incr y [lindex $ys $k]
+        }
+        if {[llength $rest] != 3 || $x != 0 || $y != 0} {
+            return -code error -errorcode {CAPARRAY PLAN} "fillers off the centre"
+        }
+        lappend atoms $rest
+    }
+
+    # Owners of the atoms, ranked. The centre goes to the largest odd group
+    # where it can, which leaves the DAC a triple and pairs when
+    # Cs and Ci are odd too.
+    set odd {}
+    foreach g [lsort -integer -decreasing -indices $counts] {
+        if {[lindex $counts $g] % 2 != 0} {
+            lappend odd $g
+        }
+    }
+    set options {}
+    foreach couple {0 1} {
+        set sizes {}
+        foreach atom $atoms {
+            lappend sizes [llength $atom]
+        }
+        if {$couple} {
+            lappend sizes 3 3
+        }
+        set n [llength $sizes]
+        for {set code 0} {$code < 3 ** $n} {incr code} {
+            set owners {}
+            set rest $code
+            for {set a 0} {$a < $n} {incr a} {
+                lappend owners [expr {$rest % 3}]
+                set rest [expr {$rest / 3}]
+            }
+            if {$couple} {
+                lassign [lrange $owners end-1 end] first second
+                if {$first == $second || $second == 1 || ($first != 1 && $first > $second)} {
+                    continue
+                }
+            }
+            set taken {0 0 0}
+            set held {0 0 0}
+            set good 1
+            foreach owner $owners size $sizes atom [concat $atoms {{} {}}] {
+                if {$owner eq ""} {
+                    break
+                }
+                lset taken $owner [expr {[lindex $taken $owner] + $size}]
+                lset held $owner [expr {[lindex $held $owner] + 1}]
+                foreach k $atom {
+                    if {$owner == 1 && ![lindex $inner $k]} {
+                        set good 0
+                    }
+                }
+            }
+            foreach count $counts size $taken {
+                if {$size > $count || ($count - $size) % 2 != 0} {
+                    set good 0
+                }
+            }
+            if {!$good} {
+                continue
+            }
+            set shared 0
+            foreach number $held {
+                incr shared [expr {$number > 1}]
+            }
+            set rank 0
+            if {[llength $atoms] > 0 && [llength [lindex $atoms 0]] == 1} {
+                set rank [lsearch -exact $odd [lindex $owners 0]]
+                if {$rank < 0} {
+                    set rank 3
+                }
+            }
+            lappend options [list [list $couple $shared $rank] $owners]
+        }
+    }
+    foreach index {2 1 0} {
+        set options [lsort -integer -index [list 0 $index] $options]
+    }
+
+    # First option whose pairs can be dealt
+    foreach option $options {
+        lassign $option key owners
+        set trial $group
+        set need $counts
+        set left $pairs
+        set placed $atoms
+        if {[lindex $key 0]} {
+            lassign [lrange $owners end-1 end] first second
+            try {
+                set couple [caparray_couple $group $xs $ys $inner $clean $pairs [expr {$first == 1}]]
+            } trap {CAPARRAY PLAN} {} {
+                continue
+            }
+            lappend placed {*}$couple
+            foreach k [lindex $couple 0] {
+                set left [lsearch -all -inline -not -exact $left [expr {min($k, $cells - 1 - $k)}]]
+            }
+        }
+        foreach atom $placed owner $owners {
+            foreach k $atom {
+                lset trial $k $owner
+            }
+            lset need $owner [expr {[lindex $need $owner] - [llength $atom]}]
+        }
+        set quota {}
+        foreach n $need {
+            lappend quota [expr {$n / 2}]
+        }
+        lappend quota 0
+        try {
+            return [caparray_deal $trial $left $quota {} $inner $clean $columns $rows]
+        } trap {CAPARRAY PLAN} {} {}
+    }
+    return -code error -errorcode {CAPARRAY PLAN} "no centred assignment"
+}
+
+# Pairs dealt in raster order by largest remaining share, less a penalty
+# for each neighbour already in the same group. Without the penalty a
+# share pattern that divides the row length makes stripes. Quota 3 is for
+# pairs split between the two waiting groups. The DAC takes an inner pair
+# that is not clean only when the clean pairs left cannot cover its need,
+# and the other groups leave it the pairs it needs of either kind.
+proc caparray_deal {group pairs quota waiting inner clean columns rows} {
+    set cells [llength $group]
+    set steps [llength $pairs]
+    if {[tcl::mathop::+ {*}$quota] != $steps} {
+        return -code error -errorcode {CAPARRAY PLAN} "pairs do not add up"
+    }
+    set inner_left 0
+    set clean_left 0
+    foreach k $pairs {
+        incr inner_left [expr {[lindex $inner $k] && [lindex $inner [expr {$cells - 1 - $k}]]}]
+        incr clean_left [expr {[lindex $clean $k] && [lindex $clean [expr {$cells - 1 - $k}]]}]
+    }
+    set dealt {0 0 0 0}
+    set step 0
+    foreach k $pairs {
+        incr step
+        set choice -1
+        set best_share 0.0
+        set mirror [expr {$cells - 1 - $k}]
+        set inner_pair [expr {[lindex $inner $k] && [lindex $inner $mirror]}]
+        set clean_pair [expr {[lindex $clean $k] && [lindex $clean $mirror]}]
+        set inner_needed [expr {[lindex $quota 1] - [lindex $dealt 1]}]
+        if {1 in $waiting} {
+            incr inner_needed [expr {[lindex $quota 3] - [lindex $dealt 3]}]
+        }
+        foreach g {0 1 2 3} {
+            if {[lindex $dealt $g] >= [lindex $quota $g]} {
+                continue
+            }
+            set wants_inner [expr {$g == 1 || ($g == 3 && 1 in $waiting)}]
+            if {$wants_inner && (!$inner_pair || (!$clean_pair && $inner_needed <= $clean_left))} {
+                continue
+            }
+            if {!$wants_inner && (($inner_pair && $inner_needed >= $inner_left) || ($clean_pair && $inner_needed >= $clean_left))} {
+                continue
+            }
+            set share [expr {[lindex $quota $g] * double($step) / $steps - [lindex $dealt $g]}]
+            if {$g == 3} {
+                set alike [expr {[caparray_alike $group $columns $rows $k [lindex $waiting 0]] \
+                    + [caparray_alike $group $columns $rows $mirror [lindex $waiting 1]]}]
+            } else {
+                set alike [expr {[caparray_alike $group $columns $rows $k $g] \
+                    + [caparray_alike $group $columns $rows $mirror $g]}]
+            }
+            set share [expr {$share - 0.15 * $alike}]
+            if {$choice < 0 || $share > $best_share + 1e-9} {
+                set choice $g
+                set best_share $share
+            }
+        }
+        if {$choice < 0} {
+            return -code error -errorcode {CAPARRAY PLAN} "no inner cell left"
+        }
+        incr inner_left -$inner_pair
+        incr clean_left -$clean_pair
+        lset dealt $choice [expr {[lindex $dealt $choice] + 1}]
+        if {$choice == 3} {
+            set waiting [lassign $waiting first second]
+            lset group $k $first
+            lset group $mirror $second
+        } else {
+            lset group $k $choice
+            lset group $mirror $choice
+        }
+    }
+    return $group
+}
+
+# Bottom-plate nets of the widest column and the number of columns that
+# wide, from counts(g,i) of group g in column i
+proc caparray_widest {columns countsname} {
+    upvar 1 $countsname count
+    set widest 0
+    set many 0
+    for {set i 0} {$i < $columns} {incr i} {
+        set nets [expr {($count(0,$i) > 0) + ($count(2,$i) > 0) + $count(1,$i)}]
+        if {$nets > $widest} {
+            set widest $nets
+            set many 1
+        } elseif {$nets == $widest} {
+            incr many
+        }
+    }
+    return [list $widest $many]
+}
+
+# Swaps of a DAC mirror pair with a Cs or Ci mirror pair that narrow the
+# widest column, because every DAC unit needs its own track and narrow
+# units take their column pitch from the tracks. A DAC pair only moves to
+# cells at least as clean as its own, and whole pairs keep every sum zero.
+proc caparray_spread {group columns inner clean} {
+    set cells [llength $group]
+    foreach g {0 1 2 filler} {
+        for {set i 0} {$i < $columns} {incr i} {
+            set count($g,$i) 0
+        }
+    }
+    for {set k 0} {$k < $cells} {incr k} {
+        incr count([lindex $group $k],[expr {$k % $columns}])
+    }
+    set score [caparray_widest $columns count]
+    for {set round 0} {$round < $cells} {incr round} {
+        set dac {}
+        set other {}
+        for {set k 0} {$k < $cells - 1 - $k} {incr k} {
+            set g [lindex $group $k]
+            set mirror [expr {$cells - 1 - $k}]
+            if {$g ne [lindex $group $mirror] || $g eq "filler"} {
+                continue
+            }
+            set class [expr {[lindex $inner $k] && [lindex $inner $mirror]}]
+            incr class [expr {[lindex $clean $k] && [lindex $clean $mirror]}]
+            if {$g == 1} {
+                lappend dac $k $class
+            } else {
+                lappend other $k $class
+            }
+        }
+        set best {}
+        foreach {p p_class} $dac {
+            foreach {q q_class} $other {
+                if {$q_class < $p_class} {
+                    continue
+                }
+                set g [lindex $group $q]
+                foreach k [list $p [expr {$cells - 1 - $p}]] {
+                    incr count(1,[expr {$k % $columns}]) -1
+                    incr count($g,[expr {$k % $columns}])
+                }
+                foreach k [list $q [expr {$cells - 1 - $q}]] {
+                    incr count($g,[expr {$k % $columns}]) -1
+                    incr count(1,[expr {$k % $columns}])
+                }
+                set trial [caparray_widest $columns count]
+                if {[caparray_before $trial $score] && ($best eq "" || [caparray_before $trial [lindex $best 0]])} {
+                    set best [list $trial $p $q]
+                }
+                foreach k [list $p [expr {$cells - 1 - $p}]] {
+                    incr count(1,[expr {$k % $columns}])
+                    incr count($g,[expr {$k % $columns}]) -1
+                }
+                foreach k [list $q [expr {$cells - 1 - $q}]] {
+                    incr count($g,[expr {$k % $columns}])
+                    incr count(1,[expr {$k % $columns}]) -1
+                }
+            }
+        }
+        if {$best eq ""} {
+            break
+        }
+        lassign $best score p q
+        set g [lindex $group $q]
+        foreach k [list $p [expr {$cells - 1 - $p}]] {
+            lset group $k $g
+            incr count(1,[expr {$k % $columns}]) -1
+            incr count($g,[expr {$k % $columns}])
+        }
+        foreach k [list $q [expr {$cells - 1 - $q}]] {
+            lset group $k 1
+            incr count($g,[expr {$k % $columns}]) -1
+            incr count(1,[expr {$k % $columns}])
+        }
+    }
+    return $group
+}
+
+# Groups 0, 1 and 2 (Cs, DAC, Ci) over the core cells that the fillers
+# leave. Core cell k is column k % columns of row k / columns, and it pairs
+# with its mirror cells-1-k about the centre. Coordinates are doubled so
+# sums stay integer. The centred assignment is tried first. With fallback
+# set, a core that cannot be centred gets the nearest arrangement the
+# dealing and swaps find, so that its offsets can be named.
+proc caparray_assign {group counts columns rows xs ys edge restrict {fallback 1}} {
+    set cells [llength $group]
+    lassign [caparray_inner $group $columns $rows $edge $restrict [lindex $counts 1]] inner clean
+    set inside [expr {[tcl::mathop::+ {*}$inner] < $cells}]
 
     # Mirror pairs and single cells
     set pairs {}
@@ -185,6 +736,20 @@ proc caparray_assign {group counts columns rows xs ys edge restrict} {
     set singles {}
     foreach item [lsort -integer -index 0 $ordered] {
         lappend singles [lindex $item 1]
+    }
+
+    try {
+        set centred [caparray_centred $group $counts $columns $rows $xs $ys $inner $clean $pairs $singles]
+        set centred [caparray_spread $centred $columns $inner $clean]
+        set sums [caparray_sums $centred $xs $ys]
+        if {$sums ne {0 0 0 0 0 0}} {
+            error "centred assignment left sums $sums"
+        }
+        return [list $centred $sums 0 $inside]
+    } trap {CAPARRAY PLAN} {message} {
+        if {!$fallback} {
+            return -code error -errorcode {CAPARRAY PLAN} $message
+        }
     }
 
     # Singles go to the odd groups, largest first, and any spare singles two at a time
@@ -230,9 +795,6 @@ proc caparray_assign {group counts columns rows xs ys edge restrict} {
         }
     }
 
-    # Pairs dealt in raster order by largest remaining share, less a
-    # penalty for each neighbour already in the same group. Without the
-    # penalty a share pattern that divides the row length makes stripes.
     set quota {}
     foreach g {0 1 2} {
         set n [lindex $need $g]
@@ -242,76 +804,13 @@ proc caparray_assign {group counts columns rows xs ys edge restrict} {
         lappend quota [expr {$n / 2}]
     }
     lappend quota [expr {[llength $waiting] / 2}]
-    set steps [llength $pairs]
-    if {[tcl::mathop::+ {*}$quota] != $steps} {
-        return -code error -errorcode {CAPARRAY PLAN} "pairs do not add up"
-    }
-    set inner_left 0
-    foreach k $pairs {
-        incr inner_left [expr {[lindex $inner $k] && [lindex $inner [expr {$cells - 1 - $k}]]}]
-    }
-    set dealt {0 0 0 0}
-    set step 0
-    foreach k $pairs {
-        incr step
-        set choice -1
-        set best_share 0.0
-        set mirror [expr {$cells - 1 - $k}]
-        set inner_pair [expr {[lindex $inner $k] && [lindex $inner $mirror]}]
-        set inner_needed [expr {[lindex $quota 1] - [lindex $dealt 1]}]
-        if {1 in $waiting} {
-            incr inner_needed [expr {[lindex $quota 3] - [lindex $dealt 3]}]
-        }
-        foreach g {0 1 2 3} {
-            if {[lindex $dealt $g] >= [lindex $quota $g]} {
-                continue
-            }
-            set wants_inner [expr {$g == 1 || ($g == 3 && 1 in $waiting)}]
-            if {($wants_inner && !$inner_pair) || (!$wants_inner && $inner_pair && $inner_needed >= $inner_left)} {
-                continue
-            }
-            set share [expr {[lindex $quota $g] * double($step) / $steps - [lindex $dealt $g]}]
-            if {$g == 3} {
-                set alike [expr {[caparray_alike $group $columns $rows $k [lindex $waiting 0]] \
-                    + [caparray_alike $group $columns $rows $mirror [lindex $waiting 1]]}]
-            } else {
-                set alike [expr {[caparray_alike $group $columns $rows $k $g] \
-                    + [caparray_alike $group $columns $rows $mirror $g]}]
-            }
-            set share [expr {$share - 0.15 * $alike}]
-            if {$choice < 0 || $share > $best_share + 1e-9} {
-                set choice $g
-                set best_share $share
-            }
-        }
-        if {$choice < 0} {
-            return -code error -errorcode {CAPARRAY PLAN} "no inner cell left"
-        }
-        incr inner_left -$inner_pair
-        lset dealt $choice [expr {[lindex $dealt $choice] + 1}]
-        if {$choice == 3} {
-            set waiting [lassign $waiting first second]
-            lset group $k $first
-            lset group $mirror $second
-        } else {
-            lset group $k $choice
-            lset group $mirror $choice
-        }
-    }
-
+    set group [caparray_deal $group $pairs $quota $waiting $inner $inner $columns $rows]
     if {"" in $group} {
         return -code error -errorcode {CAPARRAY PLAN} "cells left empty"
     }
 
     # Swaps that bring every centroid closer to the centre
-    set sums {0 0 0 0 0 0}
-    for {set k 0} {$k < $cells} {incr k} {
-        set g [lindex $group $k]
-        if {$g ne "filler"} {
-            lset sums [expr {2 * $g}] [expr {[lindex $sums [expr {2 * $g}]] + [lindex $xs $k]}]
-            lset sums [expr {2 * $g + 1}] [expr {[lindex $sums [expr {2 * $g + 1}]] + [lindex $ys $k]}]
-        }
-    }
+    set sums [caparray_sums $group $xs $ys]
     set swaps 0
     for {set round 0} {$round < 4 * $cells} {incr round} {
         set cost [caparray_centroid_cost $sums $counts]
@@ -359,7 +858,29 @@ proc caparray_assign {group counts columns rows xs ys edge restrict} {
         incr swaps
     }
 
-    return [list $group $sums $swaps [expr {[tcl::mathop::+ {*}$inner] < $cells}]]
+    return [list $group $sums $swaps $inside]
+}
+
+# Every group must sit within 10 nm of the array centre. The failure names
+# each group that does not, farthest first, on one line even when the
+# sizes came from a file with a key on each line.
+proc caparray_check {sizes offsets} {
+    set off {}
+    dict for {name offset} $offsets {
+        lassign $offset dx dy
+        set distance [expr {hypot($dx, $dy)}]
+        if {$distance > 0.01} {
+            lappend off [list $name $distance]
+        }
+    }
+    if {[llength $off] == 0} {
+        return
+    }
+    set named {}
+    foreach item [lsort -real -decreasing -index 1 $off] {
+        lappend named [format "%s centroid %.3f um" {*}$item]
+    }
+    error "int1_caparray = [list {*}$sizes]: [join $named {, }] off the array centre"
 }
 
 proc caparray_plan {sizes} {
@@ -370,62 +891,17 @@ proc caparray_plan {sizes} {
     foreach name $names {
         lappend counts [caparray_size $sizes $name int]
     }
-    lassign [caparray_core $counts] columns rows
+    lassign [caparray_choose $counts] columns rows arrangement
+    if {$arrangement eq ""} {
+        try {
+            set arrangement [caparray_arrange $counts $columns $rows 0]
+        } trap {CAPARRAY PLAN} {message} {
+            error "int1_caparray = [list {*}$sizes]: no arrangement on a $columns x $rows core ($message)"
+        }
+    }
+    lassign $arrangement xs ys edge group sums swaps dac_inner
     set cells [expr {$columns * $rows}]
-    set total [tcl::mathop::+ {*}$counts]
-    set fillers [expr {$cells - $total}]
-
-    for {set k 0} {$k < $cells} {incr k} {
-        set i [expr {$k % $columns}]
-        set j [expr {$k / $columns}]
-        lappend xs [expr {2 * $i - ($columns - 1)}]
-        lappend ys [expr {2 * $j - ($rows - 1)}]
-        lappend edge [expr {$i == 0 || $j == 0 || $i == $columns - 1 || $j == $rows - 1}]
-    }
-
-    # Fillers sit on the core boundary, next to the ring that ties them to VSS
-    set group [lrepeat $cells ""]
-    set candidates [list 0 [expr {$cells - 1}] [expr {$columns - 1}] [expr {$cells - $columns}]]
-    for {set k 0} {$k < $cells} {incr k} {
-        if {[lindex $edge $k] && $k ni $candidates} {
-            lappend candidates $k
-        }
-    }
-    set left $fillers
-    if {$left % 2 != 0 && $left >= 3} {
-        lassign [caparray_filler_triple $group $candidates $xs $ys] found group
-        if {$found} {
-            incr left -3
-        }
-    }
-    foreach k $candidates {
-        set mirror [expr {$cells - 1 - $k}]
-        if {$left >= 2 && $mirror != $k && [lindex $group $k] eq "" && [lindex $group $mirror] eq ""} {
-            lset group $k filler
-            lset group $mirror filler
-            incr left -2
-        }
-    }
-    foreach k $candidates {
-        if {$left > 0 && [lindex $group $k] eq ""} {
-            lset group $k filler
-            incr left -1
-        }
-    }
-    if {$left > 0} {
-        error "int1_caparray = $sizes: no room on the core boundary for $fillers fillers"
-    }
-
-    # Without room for every DAC unit inside, the DAC may use boundary cells
-    foreach restrict {1 0} {
-        if {![catch {caparray_assign $group $counts $columns $rows $xs $ys $edge $restrict} result options]} {
-            break
-        }
-        if {[dict get $options -errorcode] ne {CAPARRAY PLAN} || !$restrict} {
-            return -options $options $result
-        }
-    }
-    lassign $result group sums swaps dac_inner
+    set fillers [expr {$cells - [tcl::mathop::+ {*}$counts]}]
 
     # DAC units numbered greedily: the next unit is the one that brings the
     # thermometer prefix sum nearest the centre
@@ -511,6 +987,7 @@ proc caparray_plan {sizes} {
         set dy [expr {[lindex $sums [expr {2 * $g + 1}]] / 2.0 / $count * $pitch_y}]
         dict set offsets $name [list $dx $dy]
     }
+    caparray_check $sizes $offsets
 
     return [dict create \
         unit_w $unit_w unit_l $unit_l cs [lindex $counts 0] dac [lindex $counts 1] ci [lindex $counts 2] \

@@ -6,15 +6,19 @@ proc sakit::layout::run {root kit sizes cells out} {
     if {[auto_execok magic] eq ""} {
         sakit::fail "tool = magic: not found on PATH"
     }
+
+    # Sizes that a generator refuses fail here in one line, before Magic starts
+    foreach cell $cells {
+        sakit::views::params $root $cell [dict get $sizes $cell]
+    }
+
     set gdsdir [file join $out gds]
     set scratchroot [file join $out tmp]
     file mkdir $scratchroot
+
     set done {}
     foreach cell $cells {
         set source [file join $root layout $cell.tcl]
-        if {![file readable $source]} {
-            sakit::fail "cell = $cell: has no generator in layout/"
-        }
         set scratch [sakit::layout::scratch $scratchroot layout-$cell]
         set script [file join $scratch draw.tcl]
         set channel [open $script w]

@@ -44,7 +44,7 @@ proc sakit::views::params {root cell sizes} {
         $interp eval $text
         return [$interp eval [list params_$cell $sizes]]
     } on error {message} {
-        sakit::fail "cell = $cell: schematic parameters failed ($message)"
+        sakit::fail "cell = $cell: its generator refused the sizes ($message)"
     } finally {
         interp delete $interp
     }

@@ -153,6 +153,33 @@ test core-2.7 {list order, equal lists} {
     caparray_before {1 2} {1 2}
 } 0
 
+test core-2.8 {candidates by area, a later 3 x 3 ahead of 5 x 2, and wide ahead of tall} {
+    lrange [caparray_cores {3 3 2}] 0 3
+} {{4 2} {2 4} {3 3} {5 2}}
+
+test core-2.13 {twelve fillers fill the twelve boundary cells of 5 x 3, fifteen do not fit 6 x 3} {
+    set cores [caparray_cores {1 1 1}]
+    list [expr {{5 3} in $cores}] [expr {{6 3} in $cores}] [expr {{2 4} in $cores}]
+} {1 0 1}
+
+test core-2.9 {one filler cannot be centred} {
+    caparray_centrable {15 15 18} 7 7
+} 0
+
+test core-2.10 {no filler and two fillers can} {
+    list [caparray_centrable {15 15 19} 7 7] [caparray_centrable {15 15 17} 7 7]
+} {1 1}
+
+test core-2.11 {an even side refuses an odd count and takes even ones} {
+    list [caparray_centrable {15 15 10} 8 5] [caparray_centrable {16 16 24} 8 7]
+} {0 1}
+
+test core-2.12 {with one filler on 7 x 7, the planner goes on to a centred core} {
+    set plan [caparray_plan {unit_w 5.95 unit_l 5.95 cs 15 dac 15 ci 18}]
+    list [dict get $plan core_columns] [dict get $plan core_rows] [dict get $plan fillers] \
+        [expr {[largest_offset $plan] < 0.01}]
+} {11 5 7 1}
+
 # DAC units inside, just at and just past the room the interior has
 
 test inner-3.1 {three DAC units fill the three inner cells of a 5 x 3 core} {
@@ -165,25 +192,115 @@ test inner-3.2 {four DAC units do not fit inside, so the DAC uses boundary cells
     list $inside [llength [lsearch -all $group 1]] $sums
 } {0 4 {0 0 0 0 0 0}}
 
-# Offsets where the counts do not allow a common centroid
+test inner-3.3 {one filler leaves a single cell that no centred assignment takes} -body {
+    set group [lrepeat 15 ""]
+    lset group 0 filler
+    for {set k 0} {$k < 15} {incr k} {
+        lappend xs [expr {2 * ($k % 5) - 4}]
+        lappend ys [expr {2 * ($k / 5) - 2}]
+        lappend edge [expr {$k % 5 == 0 || $k / 5 == 0 || $k % 5 == 4 || $k / 5 == 2}]
+    }
+    caparray_assign $group {5 3 6} 5 3 $xs $ys $edge 1 0
+} -returnCodes error -result {fillers off the centre}
 
-test offset-4.1 {one unit each: Cs takes the centre and the others one pitch out} {
-    dict get [caparray_plan {unit_w 5.75 unit_l 5.75 cs 1 dac 1 ci 1}] offsets
-} {cs {0.0 0.0} dac {-7.55 0.0} ci {7.55 0.0}}
+# Core of 5 x 5 with every cell free, for the cut triple
+proc free_5x5 {} {
+    for {set k 0} {$k < 25} {incr k} {
+        lappend xs [expr {2 * ($k % 5) - 4}]
+        lappend ys [expr {2 * ($k / 5) - 4}]
+        lappend inner [expr {$k % 5 > 0 && $k / 5 > 0 && $k % 5 < 4 && $k / 5 < 4}]
+    }
+    for {set k 0} {$k < 12} {incr k} {
+        lappend pairs $k
+    }
+    return [list $xs $ys $inner $pairs]
+}
 
-proc offset_size {offsets name} {
-    lassign [dict get $offsets $name] dx dy
-    return [format %.4f [expr {hypot($dx, $dy)}]]
+test inner-3.4 {a cut triple puts the DAC side inside and both sides sum to zero} {
+    lassign [free_5x5] xs ys inner pairs
+    lassign [caparray_couple [lrepeat 25 ""] $xs $ys $inner $inner $pairs 1] side other
+    set sums {}
+    foreach cells [list $side $other] {
+        set x 0
+        set y 0
+        foreach k $cells {
+            incr x [lindex $xs $k]
+            incr y [lindex $ys $k]
+        }
+        lappend sums $x $y
+    }
+    set inside 0
+    foreach k $side {
+        incr inside [lindex $inner $k]
+    }
+    list $inside $sums [llength [lsort -unique [concat $side $other]]]
+} {3 {0 0 0 0} 6}
+
+test inner-3.5 {no inner triple for the DAC is an error} -body {
+    lassign [free_5x5] xs ys inner pairs
+    caparray_couple [lrepeat 25 ""] $xs $ys [lrepeat 25 0] [lrepeat 25 0] $pairs 1
+} -returnCodes error -result {no zero-sum triple left}
+
+# Column tallies for caparray_widest: S, DAC and I units in each column
+proc tally {columns} {
+    set i 0
+    foreach column $columns {
+        lassign $column s d c
+        set ::count(0,$i) $s
+        set ::count(1,$i) $d
+        set ::count(2,$i) $c
+        incr i
+    }
+    return [caparray_widest $i ::count]
+}
+
+test inner-3.6 {widest column first} {
+    tally {{1 2 1} {1 0 1}}
+} {4 1}
+
+test inner-3.7 {widest column last} {
+    tally {{1 0 1} {1 2 1}}
+} {4 1}
+
+test inner-3.8 {two columns equally wide} {
+    tally {{1 1 0} {0 1 1}}
+} {2 2}
+
+test inner-3.9 {a DAC pair stacked in the middle column moves out to an S pair} {
+    set group {0 1 2 2 1 2 2 1 0}
+    set spread [caparray_spread $group 3 [lrepeat 9 1] [lrepeat 9 1]]
+    list $spread [caparray_sums $spread {-2 0 2 -2 0 2 -2 0 2} {-2 -2 -2 0 0 0 2 2 2}]
+} {{1 0 2 2 1 2 2 0 1} {0 0 0 0 0 0}}
+
+test inner-3.10 {a DAC pair does not move to cells on the boundary} {
+    set inner {0 1 0 0 1 0 0 1 0}
+    caparray_spread {0 1 2 2 1 2 2 1 0} 3 $inner $inner
+} {0 1 2 2 1 2 2 1 0}
+
+# Offsets where the counts do not allow a common centroid. Two single
+# units can never share the centre cell, so these plans fail and name
+# the offsets of the smallest core.
+
+test offset-4.1 {one unit each: Cs takes the centre and the others one pitch out} -body {
+    caparray_plan {unit_w 5.75 unit_l 5.75 cs 1 dac 1 ci 1}
+} -returnCodes error -result {int1_caparray = unit_w 5.75 unit_l 5.75 cs 1 dac 1 ci 1: dac centroid 7.550 um, ci centroid 7.550 um off the array centre}
+
+proc offset_named {message name} {
+    if {![regexp "(?:: |, )$name centroid (\\S+) um" $message -> size]} {
+        return "no $name offset in: $message"
+    }
+    return $size
 }
 
 # By hand: the three Cs units of {3 1 1} sum to (1, 0.5) pitches from the
-# centre, so Cs is off by (7.55, 8.15) / 3 * (1, 0.5) = (2.5167, 1.3583) um.
-# The single Ci unit sits half a row pitch (4.075 um) off.
+# centre, so Cs is off by (7.55, 8.15) / 3 * (1, 0.5) = (2.5167, 1.3583) um,
+# or 2.8598 um. The single Ci unit sits half a row pitch (4.075 um) off.
 test offset-4.2 {swapping the Cs and Ci counts swaps the sizes of their offsets} {
-    set small_ci [dict get [caparray_plan {unit_w 5.75 unit_l 5.75 cs 3 dac 1 ci 1}] offsets]
-    set small_cs [dict get [caparray_plan {unit_w 5.75 unit_l 5.75 cs 1 dac 1 ci 3}] offsets]
-    list [offset_size $small_ci cs] [offset_size $small_cs ci] [offset_size $small_ci ci] [offset_size $small_cs cs]
-} {2.8598 2.8598 4.0750 4.0750}
+    set codes {}
+    lappend codes [catch {caparray_plan {unit_w 5.75 unit_l 5.75 cs 3 dac 1 ci 1}} small_ci]
+    lappend codes [catch {caparray_plan {unit_w 5.75 unit_l 5.75 cs 1 dac 1 ci 3}} small_cs]
+    list $codes [offset_named $small_ci cs] [offset_named $small_cs ci] [offset_named $small_ci ci] [offset_named $small_cs cs]
+} {{1 1} 2.860 2.860 4.075 4.075}
 
 test offset-4.3 {an odd filler count is balanced by three boundary fillers} {
     set plan [caparray_plan {unit_w 5.75 unit_l 5.75 cs 15 dac 15 ci 22}]
@@ -191,9 +308,38 @@ test offset-4.3 {an odd filler count is balanced by three boundary fillers} {
 } {3 1}
 
 test offset-4.4 {an even side with odd counts leaves half a pitch over the count} {
+    lassign [caparray_arrange {13 17 7} 8 5 0] xs ys edge group sums
+    set odd {}
+    foreach {x y} $sums {
+        lappend odd [expr {$x % 2 != 0}]
+    }
+    list [caparray_centrable {13 17 7} 8 5] $odd
+} {0 {1 1 1}}
+
+test offset-4.5 {the same counts are centred on the next odd core} {
     set plan [caparray_plan {unit_w 5.0 unit_l 5.0 cs 13 dac 17 ci 7}]
-    list [dict get $plan core_columns] [dict get $plan core_rows] [expr {[largest_offset $plan] > 0.1}]
-} {8 5 1}
+    list [dict get $plan core_columns] [dict get $plan core_rows] [expr {[largest_offset $plan] < 0.01}]
+} {9 5 1}
+
+test offset-4.6 {an offset just past 10 nm fails} -body {
+    caparray_check {cs 1} {cs {0.0 0.0} dac {0.0101 0.0} ci {0.0 0.0}}
+} -returnCodes error -result {int1_caparray = cs 1: dac centroid 0.010 um off the array centre}
+
+test offset-4.7 {an offset just inside 10 nm passes} {
+    caparray_check {cs 1} {cs {0.0 0.0} dac {0.0 0.0099} ci {0.0 -0.0099}}
+} {}
+
+test offset-4.8 {the larger offset is named first, Ci larger} -body {
+    caparray_check {cs 1} {cs {0.5 0.0} dac {0.0 0.0} ci {0.0 0.7}}
+} -returnCodes error -result {int1_caparray = cs 1: ci centroid 0.700 um, cs centroid 0.500 um off the array centre}
+
+test offset-4.9 {the larger offset is named first, Cs larger} -body {
+    caparray_check {cs 1} {cs {0.7 0.0} dac {0.0 0.0} ci {0.0 0.5}}
+} -returnCodes error -result {int1_caparray = cs 1: cs centroid 0.700 um, ci centroid 0.500 um off the array centre}
+
+test offset-4.10 {a garbled offset fails} -body {
+    caparray_check {cs 1} {cs {0.0 0.0} dac {0.0} ci {0.0 0.0}}
+} -returnCodes error -match glob -result {*}
 
 # Column pitch, at and past the room for bottom-plate tracks
 
@@ -286,12 +432,82 @@ test command-8.2 {an off-grid unit fails in one line and leaves the build as it 
     file delete -force $out
 } -result {1 {sakit: int1_caparray.unit_w = 5.755: must be on the 10 nm grid} earlier}
 
+test command-8.4 {counts that cannot be centred fail in one line and leave the netlist as it was} -body {
+    set out [scratch offcentre]
+    file mkdir [file join $out spice]
+    set earlier [file join $out spice int1_caparray.spice]
+    set channel [open $earlier w]
+    puts -nonewline $channel earlier
+    close $channel
+    lassign [run_sakit netlist --sizes [file join $root tests cases int1_caparray_single.tcl] --out $out int1_caparray] code output
+    set channel [open $earlier]
+    set kept [read $channel]
+    close $channel
+    list $code $output $kept
+} -cleanup {
+    file delete -force $out
+} -result {1 {sakit: cell = int1_caparray: its generator refused the sizes (int1_caparray = unit_w 5.95 unit_l 5.95 cs 1 dac 1 ci 1: dac centroid 7.750 um, ci centroid 7.750 um off the array centre)} earlier}
+
+test command-8.5 {counts that cannot be centred fail before Magic starts and leave the layout as it was} -body {
+    set out [scratch offcentre_layout]
+    file mkdir [file join $out gds]
+    set earlier [file join $out gds int1_caparray.gds]
+    set channel [open $earlier w]
+    puts -nonewline $channel earlier
+    close $channel
+    lassign [run_sakit layout --sizes [file join $root tests cases int1_caparray_single.tcl] --out $out int1_caparray] code output
+    set channel [open $earlier]
+    set kept [read $channel]
+    close $channel
+    list $code $output $kept [glob -nocomplain -directory $out tmp]
+} -cleanup {
+    file delete -force $out
+} -result {1 {sakit: cell = int1_caparray: its generator refused the sizes (int1_caparray = unit_w 5.95 unit_l 5.95 cs 1 dac 1 ci 1: dac centroid 7.750 um, ci centroid 7.750 um off the array centre)} earlier {}}
+
 test command-8.3 {a garbled count fails in one line} -body {
     set out [scratch garbled]
     run_sakit netlist --sizes [file join $root tests cases int1_caparray_garbled.tcl] --out $out int1_caparray
 } -cleanup {
     file delete -force $out
 } -result {1 {sakit: int1_caparray.cs = fifteen: not a number of kind int}}
+
+# Requested list: Cs 12 to 20 and Ci 16 to 32, each with 15 DAC units of
+# 5.95 um. Every group must be centred within 10 nm, keep its count, and
+# every DAC unit must appear once. Fillers stay on the core boundary and
+# DAC units off it.
+
+proc centre_report {plan} {
+    set columns [dict get $plan columns]
+    set rows [dict get $plan rows]
+    set names {}
+    set misplaced 0
+    set outside 0
+    foreach cell [core_cells $plan] {
+        lassign $cell i j code
+        set boundary [expr {$i == 1 || $j == 1 || $i == $columns - 2 || $j == $rows - 2}]
+        if {[string match D* $code]} {
+            lappend names $code
+            incr outside $boundary
+        } elseif {$code eq "F" && !$boundary} {
+            incr misplaced
+        }
+    }
+    set units {}
+    for {set n 0} {$n < [dict get $plan dac]} {incr n} {
+        lappend units D$n
+    }
+    list [expr {[largest_offset $plan] < 0.01}] [count_codes $plan S] [count_codes $plan I] \
+        [expr {[lsort -dictionary $names] eq $units}] \
+        [expr {[count_codes $plan F] == [dict get $plan fillers]}] $misplaced $outside
+}
+
+for {set cs 12} {$cs <= 20} {incr cs} {
+    for {set ci 16} {$ci <= 32} {incr ci} {
+        test centre-9.cs$cs.ci$ci "Cs $cs, 15 DAC units and Ci $ci share one centroid" \
+            -body "centre_report \[caparray_plan {unit_w 5.95 unit_l 5.95 cs $cs dac 15 ci $ci}\]" \
+            -result [list 1 $cs $ci 1 1 0 0]
+    }
+}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests
