@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-# Layout check of the int1 input pair
+# Layout check of the int1 input pair (guard rings, common centroid, dummies);
+# int1_caparray goes to caparray_check
 
 import math
 import os
@@ -10,9 +11,13 @@ import klayout.db as db
 
 CENTROID_LIMIT_NM = 10.0
 INPUT_NETS = ("INP", "INN")
+RING_NETS = {"ntap": "BODY", "ptap": "VSS"}
+LABELLED_NETS = INPUT_NETS + tuple(RING_NETS.values())
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 VIAS = ("Cont", "Via1", "Via2", "Via3", "Via4")
 LABEL_PURPOSES = ("pin", "text", "label")
+PAIR_LAYERS = ("Activ", "GatPoly", "pSD", "NWell") + METALS + VIAS
+PAIR_STACK = ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5")
 
 USAGE = """usage: layout_check.py [--cell NAME] [--kit NAME] [--layers FILE] GDS
 
@@ -72,7 +77,7 @@ def kit_layer_file(kit):
     return os.path.join(tech, found[0])
 
 
-def read_layer_table(path):
+def read_layer_table(path, drawn=PAIR_LAYERS, metals=METALS):
     try:
         root = ElementTree.parse(path).getroot()
     except (OSError, ElementTree.ParseError) as error:
@@ -92,9 +97,9 @@ def read_layer_table(path):
         return int(parts[0]), int(parts[1])
 
     table = {}
-    for name in ("Activ", "GatPoly", "pSD", "NWell") + METALS + VIAS:
+    for name in drawn:
         table[name] = number(name + ".drawing")
-    for metal in METALS:
+    for metal in metals:
         for purpose in LABEL_PURPOSES:
             table[metal + "." + purpose] = number(metal + "." + purpose)
     return table
@@ -137,9 +142,9 @@ def layer_region(layout, cell, table, name):
 
 
 # Labels of the top cell only, since the kit's devices carry their own (G0, D0)
-def top_labels(layout, cell, table):
+def top_labels(layout, cell, table, metals=METALS):
     labels = []
-    for metal in METALS:
+    for metal in metals:
         for purpose in LABEL_PURPOSES:
             for shape in cell.shapes(layer_index(layout, table, metal + "." + purpose)).each():
                 if shape.is_text():
@@ -188,34 +193,54 @@ def closed_rings(region):
     return rings
 
 
-# Nets of gates and labels
+# Nets of gates, diffusions and labels
 
-def connect_stack(layout, cell, table):
-    stack = ["GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
-    indexes = {name: layer_index(layout, table, name) for name in stack}
+# A netlister with each layer of the stack joined to the next; the caller
+# adds any other connections and extracts
+def stack_netlister(layout, cell, table, stack, others=()):
     netlister = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     netlister.threads = 1
-    layers = {name: netlister.make_polygon_layer(indexes[name], name) for name in stack}
+    layers = {name: netlister.make_polygon_layer(layer_index(layout, table, name), name)
+              for name in tuple(stack) + tuple(others)}
     for name in stack:
         netlister.connect(layers[name])
     for lower, upper in zip(stack, stack[1:]):
         netlister.connect(layers[lower], layers[upper])
+    return netlister, layers
+
+
+def connect_stack(layout, cell, table):
+    netlister, layers = stack_netlister(layout, cell, table, PAIR_STACK, ("Activ", "NWell", "pSD"))
+
+    # P+ source and drain in the well, and both tap diffusions, reach Metal1 through Cont
+    activ, nwell, psd = layers["Activ"], layers["NWell"], layers["pSD"]
+    diffusions = {
+        "pdiff": (activ & nwell & psd) - layers["GatPoly"],
+        "ntap": (activ & nwell) - psd,
+        "ptap": (activ & psd) - nwell,
+    }
+    for name, region in diffusions.items():
+        netlister.register(region, name)
+        netlister.connect(region)
+        netlister.connect(region, layers["Cont"])
+        layers[name] = region
     netlister.extract_netlist()
     return netlister, layers
 
 
-def label_nets(netlister, layers, labels):
+# Cluster to label name, for the labels wanted (default all), each of which must be found
+def label_nets(netlister, layers, labels, wanted=None):
     named = {}
     found = set()
     for name, metal, point in labels:
-        if name not in INPUT_NETS:
+        if wanted is not None and name not in wanted:
             continue
         net = netlister.probe_net(layers[metal], point)
         if net is None:
             raise InputError("label = %s: on no %s shape at (%.3f, %.3f) um" % (name, metal, point.x, point.y))
         found.add(name)
         named.setdefault(net.cluster_id, set()).add(name)
-    for name in INPUT_NETS:
+    for name in wanted or ():
         if name not in found:
             raise InputError("label = %s: not found on metal in the top cell" % name)
     for names in named.values():
@@ -228,40 +253,97 @@ def find_gates(layout, cell, table, netlister, layers, nets):
     gate_region = (layer_region(layout, cell, table, "GatPoly")
                    & layer_region(layout, cell, table, "Activ")
                    & layer_region(layout, cell, table, "NWell")).merged()
+    pdiff = ((layer_region(layout, cell, table, "Activ") & layer_region(layout, cell, table, "NWell")
+              & layer_region(layout, cell, table, "pSD")) - layer_region(layout, cell, table, "GatPoly")).merged()
     gates = []
     for polygon in gate_region.each_merged():
         area, x, y = area_and_centroid(polygon)
-        point = interior_point(polygon)
-        net = netlister.probe_net(layers["GatPoly"], db.DPoint(point.x * layout.dbu, point.y * layout.dbu))
         box = polygon.bbox()
-        gates.append({
+        gate = {
             "area": area, "x": x, "y": y, "bottom": box.bottom, "top": box.top,
-            "net": nets.get(net.cluster_id) if net is not None else None,
-        })
+            "net": probe(netlister, layers["GatPoly"], polygon, layout.dbu, nets),
+            "source": [], "drain": [],
+        }
+
+        # The diffusion left of a gate is called its source, the one right of it its drain
+        for piece in pdiff.interacting(db.Region(polygon)).each():
+            side = "source" if piece.bbox().center().x < box.center().x else "drain"
+            gate[side].append(probe(netlister, layers["pdiff"], piece, layout.dbu, nets))
+        gates.append(gate)
     return gate_region, gates
+
+
+# Name of the labelled net under a polygon, "" for an unlabelled net
+def probe(netlister, layer, polygon, dbu, nets):
+    point = interior_point(polygon)
+    net = netlister.probe_net(layer, db.DPoint(point.x * dbu, point.y * dbu))
+    if net is None:
+        return ""
+    return nets.get(net.cluster_id, "")
 
 
 # The three checks
 
-def check_rings(ntap, ptap, gate_region):
+def ring_state(kind, polygon, contacts, metal1, netlister, layers, nets, dbu):
+    outer = polygon.bbox()
+    hole = db.Polygon(list(polygon.each_point_hole(0))).bbox()
+    sides = (db.Box(outer.left, outer.bottom, hole.left, outer.top),
+             db.Box(hole.right, outer.bottom, outer.right, outer.top),
+             db.Box(outer.left, outer.bottom, outer.right, hole.bottom),
+             db.Box(outer.left, hole.top, outer.right, outer.top))
+    on_ring = contacts & db.Region(polygon)
+    contacted = sum(1 for side in sides if not (on_ring & db.Region(side)).is_empty())
+    metal = (metal1 & db.Region(polygon)).merged()
+    metal_closed = bool(closed_rings(metal))
+    net = probe(netlister, layers[kind], polygon, dbu, nets)
+    good = contacted == len(sides) and metal_closed and net == RING_NETS[kind]
+    text = "contacts on %d of 4 sides, %s, %s" % (
+        contacted, "no Metal1" if metal.is_empty() else "Metal1 closed" if metal_closed else "Metal1 open",
+        "on %s" % net if net else "on no labelled net")
+    if net and net != RING_NETS[kind]:
+        text += " not %s" % RING_NETS[kind]
+    return good, text
+
+
+def closed_ring_polygons(region):
+    return [polygon for polygon in region.each_merged() if polygon.holes() > 0]
+
+
+def hole_region(polygon):
+    return db.Region([db.Polygon(list(polygon.each_point_hole(n))) for n in range(polygon.holes())])
+
+
+# The closed ring of one kind that does best, around what it guards first
+# and tied second. enclosure gives a score, whether it is complete, and text.
+def best_ring(kind, region, enclosure, context):
+    best = None
+    for polygon in closed_ring_polygons(region):
+        score, complete, where = enclosure(hole_region(polygon))
+        good, state = ring_state(kind, polygon, *context)
+        key = (complete and good, score, good)
+        if best is None or key > best[0]:
+            best = (key, "%s ring closed %s, %s" % (kind, where, state))
+    if best is None:
+        return False, "%s ring open" % kind
+    return best[0][0], best[1]
+
+
+def check_rings(ntap, ptap, gate_region, contacts, metal1, netlister, layers, nets, dbu):
+    context = (contacts, metal1, netlister, layers, nets, dbu)
     gate_count = gate_region.count()
-    ntap_rings = closed_rings(ntap)
-    enclosed = max((gate_region.inside(holes).count() for holes in ntap_rings), default=None)
-    if enclosed is None:
-        ntap_text = "ntap ring open"
-    else:
-        ntap_text = "ntap ring closed around %d of %d gates" % (enclosed, gate_count)
-    ptap_rings = closed_rings(ptap)
     ntap_count = ntap.count()
-    ptap_around = any(ntap.inside(holes).count() == ntap_count for holes in ptap_rings)
-    if not ptap_rings:
-        ptap_text = "ptap ring open"
-    elif ptap_around:
-        ptap_text = "ptap ring closed around the ntap ring"
-    else:
-        ptap_text = "ptap ring closed but not around the ntap ring"
-    passed = enclosed == gate_count and ptap_around
-    return passed, "guard ring: %s, %s" % (ntap_text, ptap_text)
+
+    def around_gates(holes):
+        enclosed = gate_region.inside(holes).count()
+        return enclosed, enclosed == gate_count, "around %d of %d gates" % (enclosed, gate_count)
+
+    def around_ntap(holes):
+        around = ntap.inside(holes).count() == ntap_count
+        return around, around, "around the ntap ring" if around else "but not around the ntap ring"
+
+    ntap_passed, ntap_text = best_ring("ntap", ntap, around_gates, context)
+    ptap_passed, ptap_text = best_ring("ptap", ptap, around_ntap, context)
+    return ntap_passed and ptap_passed, "guard ring: %s; %s" % (ntap_text, ptap_text)
 
 
 def check_centroid(gates, dbu):
@@ -296,20 +378,45 @@ def group_rows(gates):
     return [sorted(row["gates"], key=lambda gate: gate["x"]) for row in rows]
 
 
+def terminal_misses(gate):
+    misses = []
+    for terminal in ("gate", "source", "drain"):
+        found = [gate["net"]] if terminal == "gate" else gate[terminal]
+        if not found:
+            misses.append("no %s" % terminal)
+        for net in found:
+            if net != "BODY":
+                misses.append("%s %s" % (terminal, "on %s" % net if net else "on no labelled net"))
+    return misses
+
+
+# Every gate that is not on an input is a dummy, and each row ends in dummies
 def check_rows(gates):
     rows = group_rows(gates)
     misses = []
+    dummies = 0
     for number, row in enumerate(rows, 1):
         for end, gate in (("left", row[0]), ("right", row[-1])):
             if gate["net"] in INPUT_NETS:
                 misses.append("row %d %s end on %s" % (number, end, gate["net"]))
+        for position, gate in enumerate(row, 1):
+            if gate["net"] in INPUT_NETS:
+                continue
+            dummies += 1
+            for miss in terminal_misses(gate):
+                misses.append("row %d gate %d %s" % (number, position, miss))
     sizes = " and ".join(str(len(row)) for row in rows)
     if misses:
         return False, "row dummies: %s (%d rows of %s gates)" % (", ".join(misses), len(rows), sizes)
-    return True, "row dummies: %d rows of %s gates, a dummy at both ends of each" % (len(rows), sizes)
+    return True, ("row dummies: %d rows of %s gates, a dummy at both ends of each, "
+                  "%d dummy gates with gate, source and drain on BODY" % (len(rows), sizes, dummies))
 
 
 def run(settings):
+    if settings["cell"] == "int1_caparray":
+        import caparray_check
+        return caparray_check.run(settings)
+
     layer_file = settings["layers"] or kit_layer_file(settings["kit"])
     table = read_layer_table(layer_file)
     layout, cell = read_layout(settings["gds"], settings["cell"])
@@ -327,12 +434,15 @@ def run(settings):
         raise InputError("ring = ptap: no Activ with pSD outside NWell in cell %s" % settings["cell"])
 
     netlister, layers = connect_stack(layout, cell, table)
-    nets = label_nets(netlister, layers, labels)
+    nets = label_nets(netlister, layers, labels, LABELLED_NETS)
     gate_region, gates = find_gates(layout, cell, table, netlister, layers, nets)
     if not gates:
         raise InputError("gates = 0: no GatPoly over Activ in NWell in cell %s" % settings["cell"])
 
-    results = [check_rings(ntap, ptap, gate_region), check_centroid(gates, layout.dbu), check_rows(gates)]
+    contacts = layer_region(layout, cell, table, "Cont")
+    metal1 = layer_region(layout, cell, table, "Metal1")
+    results = [check_rings(ntap, ptap, gate_region, contacts, metal1, netlister, layers, nets, layout.dbu),
+               check_centroid(gates, layout.dbu), check_rows(gates)]
     for passed, text in results:
         print("%s %s" % ("PASS" if passed else "FAIL", text))
     return 0 if all(passed for passed, _ in results) else 1
@@ -346,5 +456,8 @@ def main(arguments):
         return 2
 
 
+# Run through the module's own name, so that the capacitor array check
+# raises the same InputError that main catches
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    import layout_check
+    sys.exit(layout_check.main(sys.argv[1:]))

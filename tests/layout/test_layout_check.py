@@ -1,64 +1,28 @@
 import os
 import random
-import shutil
-import subprocess
-import sys
-import tempfile
 import unittest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-CHECK = os.path.join(ROOT, "sakit", "layout_check.py")
-REAL_CELL = os.path.join(ROOT, "build", "gds", "int1_pair.gds")
-sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
+import checking
+from checking import ROOT, kit_layer_file
 
 import pair_layouts  # noqa: E402
 
-work = None
+REAL_CELL = os.path.join(ROOT, "build", "gds", "int1_pair.gds")
 
 
 def setUpModule():
-    global work
-    work = tempfile.mkdtemp(prefix="layout-check-")
+    checking.CheckCase.scratch = checking.make_scratch("layout-check-")
 
 
 def tearDownModule():
-    shutil.rmtree(work, ignore_errors=True)
+    checking.remove_scratch(checking.CheckCase.scratch)
 
 
-def kit_layer_file():
-    tech = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "klayout", "tech")
-    return os.path.join(tech, "sg13g2.lyp")
-
-
-class Result:
-    def __init__(self, process):
-        self.code = process.returncode
-        self.lines = process.stdout.splitlines()
-        self.errors = process.stderr.splitlines()
-
-    def line(self, check):
-        found = [line for line in self.lines if line.split(" ", 1)[-1].startswith(check + ":")]
-        return found[0] if len(found) == 1 else None
-
-    def __str__(self):
-        return "exit %s\n%s\n%s" % (self.code, "\n".join(self.lines), "\n".join(self.errors))
-
-
-class LayoutCheckCase(unittest.TestCase):
-    def folder(self):
-        path = os.path.join(work, self.id().rsplit(".", 1)[-1])
-        os.makedirs(path, exist_ok=True)
-        return path
-
+class LayoutCheckCase(checking.CheckCase):
     def draw(self, **options):
         path = os.path.join(self.folder(), "int1_pair.gds")
         pair_layouts.draw(path, **options)
         return path
-
-    def check(self, *arguments, environment=None):
-        process = subprocess.run([sys.executable, CHECK] + list(arguments), capture_output=True, text=True,
-                                 env=environment, cwd=ROOT, timeout=300)
-        return Result(process)
 
     def assertVerdicts(self, result, ring, centroid, rows):
         self.assertEqual(result.errors, [], str(result))
@@ -68,12 +32,6 @@ class LayoutCheckCase(unittest.TestCase):
             self.assertIsNotNone(line, str(result))
             self.assertTrue(line.startswith("PASS " if passed else "FAIL "), str(result))
         self.assertEqual(result.code, 0 if ring and centroid and rows else 1, str(result))
-
-    def assertInputError(self, result, key):
-        self.assertEqual(result.code, 2, str(result))
-        self.assertEqual(result.lines, [], str(result))
-        self.assertEqual(len(result.errors), 1, str(result))
-        self.assertTrue(result.errors[0].startswith("layout_check: %s = " % key), str(result))
 
 
 class GuardRing(LayoutCheckCase):
@@ -105,6 +63,11 @@ class GuardRing(LayoutCheckCase):
         result = self.check(self.draw(inner_ring="open"))
         self.assertVerdicts(result, True, True, True)
 
+    def test_bare_inner_ring_inside_a_tied_ring_passes(self):
+        result = self.check(self.draw(inner_ring="bare"))
+        self.assertVerdicts(result, True, True, True)
+        self.assertIn("contacts on 4 of 4 sides, Metal1 closed, on BODY;", result.line("guard ring"))
+
     def test_both_ntap_rings_open_fails(self):
         result = self.check(self.draw(inner_ring="open", ntap_gap=True))
         self.assertVerdicts(result, False, True, True)
@@ -116,6 +79,38 @@ class GuardRing(LayoutCheckCase):
         result = self.check(self.draw(ptap_island=True, ptap_gap=True))
         self.assertVerdicts(result, False, True, True)
         self.assertIn("ptap ring closed but not around the ntap ring", result.line("guard ring"))
+
+    def test_bare_ring_fails(self):
+        for ring, net in (("ntap", "BODY"), ("ptap", "VSS")):
+            with self.subTest(ring=ring):
+                result = self.check(self.draw(bare_ring=ring))
+                self.assertVerdicts(result, False, True, True)
+                self.assertIn("%s ring closed" % ring, result.line("guard ring"))
+                self.assertIn("contacts on 0 of 4 sides", result.line("guard ring"))
+                self.assertIn("on no labelled net", result.line("guard ring"))
+
+    def test_ring_on_the_other_net_fails(self):
+        for ring, text in (("ntap", "on VSS not BODY"), ("ptap", "on BODY not VSS")):
+            with self.subTest(ring=ring):
+                result = self.check(self.draw(ring_net=ring))
+                self.assertVerdicts(result, False, True, True)
+                self.assertIn(text, result.line("guard ring"))
+                self.assertEqual(result.line("guard ring").count(" not "), 1, str(result))
+
+    def test_ring_metal_cut_fails(self):
+        for ring in ("ntap", "ptap"):
+            with self.subTest(ring=ring):
+                result = self.check(self.draw(metal_gap=ring))
+                self.assertVerdicts(result, False, True, True)
+                self.assertEqual(result.line("guard ring").count("Metal1 open"), 1, str(result))
+
+    def test_one_side_without_contacts_fails(self):
+        for ring in ("ntap", "ptap"):
+            for side in ("left", "right", "bottom", "top"):
+                with self.subTest(ring=ring, side=side):
+                    result = self.check(self.draw(bare_side=(ring, side)))
+                    self.assertVerdicts(result, False, True, True)
+                    self.assertEqual(result.line("guard ring").count("contacts on 3 of 4 sides"), 1, str(result))
 
     def test_no_ntap_is_an_error(self):
         self.assertInputError(self.check(self.draw(ntap=False)), "ring")
@@ -208,6 +203,21 @@ class RowDummies(LayoutCheckCase):
                 self.assertIn("row 2", line)
 
 
+    def test_each_dummy_terminal_left_floating_fails(self):
+        for row, slot in ((0, 0), (1, 5)):
+            for terminal in ("gate", "source", "drain"):
+                with self.subTest(row=row, slot=slot, terminal=terminal):
+                    result = self.check(self.draw(floating=(row, slot, terminal)))
+                    self.assertVerdicts(result, True, True, False)
+                    line = result.line("row dummies")
+                    self.assertIn("row dummies: row %d gate %d %s on no labelled net (" % (row + 1, slot + 1, terminal),
+                                  line)
+
+    def test_clean_dummies_are_counted(self):
+        line = self.check(self.draw()).line("row dummies")
+        self.assertIn("4 dummy gates with gate, source and drain on BODY", line)
+
+
 class Inputs(LayoutCheckCase):
     def test_missing_gds(self):
         self.assertInputError(self.check(os.path.join(self.folder(), "int1_pair.gds")), "gds")
@@ -244,7 +254,7 @@ class Inputs(LayoutCheckCase):
         self.assertVerdicts(self.check("--cell", "int1_pair", other), True, True, True)
 
     def test_missing_labels(self):
-        for name in ("INP", "INN"):
+        for name in ("INP", "INN", "BODY", "VSS"):
             with self.subTest(name=name):
                 result = self.check(self.draw(labels={name: "missing"}))
                 self.assertInputError(result, "label")
@@ -265,15 +275,6 @@ class Inputs(LayoutCheckCase):
 
     def test_no_gates(self):
         self.assertInputError(self.check(self.draw(rows=("......", "......"))), "gates")
-
-    def layer_file(self, old, new):
-        with open(kit_layer_file()) as stream:
-            text = stream.read()
-        self.assertIn(old, text)
-        path = os.path.join(self.folder(), "layers.lyp")
-        with open(path, "w") as stream:
-            stream.write(text.replace(old, new, 1))
-        return path
 
     def test_kit_layer_file_passes(self):
         self.assertVerdicts(self.check("--layers", kit_layer_file(), self.draw()), True, True, True)
@@ -329,6 +330,33 @@ class RealCell(LayoutCheckCase):
                 result = self.check("--cell", "int1_pair", path)
                 self.assertVerdicts(result, False, True, True)
                 self.assertIn("%s ring open" % ring, result.line("guard ring"))
+
+
+    def planted(self, name, plant, *arguments):
+        path = os.path.join(self.folder(), "%s.gds" % name)
+        plant(REAL_CELL, path, *arguments)
+        return self.check("--cell", "int1_pair", path)
+
+    def test_int1_pair_without_ring_contacts_fails(self):
+        for ring in ("ntap", "ptap"):
+            with self.subTest(ring=ring):
+                result = self.planted(ring, pair_layouts.strip_ring_contacts, ring)
+                self.assertVerdicts(result, False, True, True)
+                self.assertEqual(result.line("guard ring").count("contacts on 0 of 4 sides"), 1, str(result))
+
+    def test_int1_pair_with_a_floating_dummy_terminal_fails(self):
+        for terminal in ("gate", "source", "drain"):
+            with self.subTest(terminal=terminal):
+                result = self.planted(terminal, pair_layouts.float_dummy_terminal, terminal)
+                self.assertVerdicts(result, True, True, False)
+                self.assertIn("row 1 gate 1 %s on no labelled net" % terminal, result.line("row dummies"))
+
+    def test_int1_pair_with_ring_labels_exchanged_fails(self):
+        result = self.planted("swapped", pair_layouts.swap_ring_labels)
+        self.assertVerdicts(result, False, True, False)
+        self.assertIn("on VSS not BODY", result.line("guard ring"))
+        self.assertIn("on BODY not VSS", result.line("guard ring"))
+        self.assertIn("row 1 gate 1 gate on VSS", result.line("row dummies"))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,76 @@
+# Shared parts of the layout check tests: running the check and reading its lines
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+CHECK = os.path.join(ROOT, "sakit", "layout_check.py")
+sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
+
+
+def kit_layer_file():
+    tech = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "klayout", "tech")
+    return os.path.join(tech, "sg13g2.lyp")
+
+
+# Scratch folder of one test module, under build/ so that a run leaves the work tree alone
+def make_scratch(prefix):
+    scratch = os.path.join(ROOT, "build", "tmp")
+    os.makedirs(scratch, exist_ok=True)
+    return tempfile.mkdtemp(prefix=prefix, dir=scratch)
+
+
+def remove_scratch(path):
+    shutil.rmtree(path, ignore_errors=True)
+
+
+class Result:
+    def __init__(self, process):
+        self.code = process.returncode
+        self.lines = process.stdout.splitlines()
+        self.errors = process.stderr.splitlines()
+
+    def line(self, check):
+        found = [line for line in self.lines if line.split(" ", 1)[-1].startswith(check + ":")]
+        return found[0] if len(found) == 1 else None
+
+    def __str__(self):
+        return "exit %s\n%s\n%s" % (self.code, "\n".join(self.lines), "\n".join(self.errors))
+
+
+class CheckCase(unittest.TestCase):
+    scratch = None
+    result_class = Result
+
+    def folder(self):
+        path = os.path.join(self.scratch, self.id().rsplit(".", 1)[-1])
+        os.makedirs(path, exist_ok=True)
+        return path
+
+    def check(self, *arguments, environment=None):
+        process = subprocess.run([sys.executable, CHECK] + list(arguments), capture_output=True, text=True,
+                                 env=environment, cwd=ROOT, timeout=300)
+        return self.result_class(process)
+
+    def assertInputError(self, result, key, value=None):
+        self.assertEqual(result.code, 2, str(result))
+        self.assertEqual(result.lines, [], str(result))
+        self.assertEqual(len(result.errors), 1, str(result))
+        self.assertRegex(result.errors[0], r"^layout_check: %s = " % re.escape(key), str(result))
+        if value is not None:
+            self.assertIn("%s = %s:" % (key, value), result.errors[0], str(result))
+
+    # A copy of the kit's layer file with one piece of text replaced
+    def layer_file(self, old, new):
+        with open(kit_layer_file()) as stream:
+            text = stream.read()
+        self.assertIn(old, text)
+        path = os.path.join(self.folder(), "layers.lyp")
+        with open(path, "w") as stream:
+            stream.write(text.replace(old, new, 1))
+        return path

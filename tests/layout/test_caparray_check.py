@@ -1,0 +1,353 @@
+import math
+import os
+import random
+import re
+import subprocess
+import unittest
+
+import checking
+from checking import ROOT, kit_layer_file
+
+import caparray_layouts  # noqa: E402
+import caparray_planted  # noqa: E402
+
+SIZES = os.path.join(ROOT, "tests", "cases", "int1_first_cut.tcl")
+real_cell = {}
+
+
+def setUpModule():
+    checking.CheckCase.scratch = checking.make_scratch("caparray-check-")
+
+
+def tearDownModule():
+    checking.remove_scratch(checking.CheckCase.scratch)
+
+
+# The real cell is drawn once, at test time, so that it follows the current
+# planner and sizes rather than whatever build/gds holds.
+def draw_real_cell():
+    if not real_cell:
+        out = os.path.join(checking.CheckCase.scratch, "real")
+        environment = dict(os.environ, PDK="ihp-sg13g2")
+        command = [os.path.join(ROOT, "bin", "sakit"), "layout", "--sizes", SIZES, "--out", out, "int1_caparray"]
+        try:
+            process = subprocess.run(command, capture_output=True, text=True, env=environment, cwd=ROOT, timeout=600)
+            text = (process.stdout + process.stderr).strip().splitlines()
+            real_cell["error"] = None if process.returncode == 0 else "sakit layout exit %d: %s" % (
+                process.returncode, text[-1] if text else "")
+        except (OSError, subprocess.TimeoutExpired) as error:
+            real_cell["error"] = "sakit layout: %s" % error
+        real_cell["path"] = os.path.join(out, "gds", "int1_caparray.gds")
+        if real_cell["error"] is None and not os.path.isfile(real_cell["path"]):
+            real_cell["error"] = "sakit layout wrote no %s" % real_cell["path"]
+    return real_cell["path"], real_cell["error"]
+
+
+class CaparrayResult(checking.Result):
+    def distances(self):
+        line = self.line("centroid") or ""
+        return {name: float(value) for name, value in re.findall(r"(Cs|DAC|Ci) ([0-9.]+) nm", line)}
+
+
+class CaparrayCheckCase(checking.CheckCase):
+    result_class = CaparrayResult
+
+    def draw(self, name="int1_caparray.gds", **options):
+        path = os.path.join(self.folder(), name)
+        caparray_layouts.draw(path, **options)
+        return path
+
+    def assertVerdicts(self, result, centroid, ring):
+        self.assertEqual(result.errors, [], str(result))
+        self.assertEqual(len(result.lines), 2, str(result))
+        for check, passed in (("centroid", centroid), ("dummy ring", ring)):
+            line = result.line(check)
+            self.assertIsNotNone(line, str(result))
+            if passed is not None:
+                self.assertTrue(line.startswith("PASS " if passed else "FAIL "), str(result))
+        self.assertEqual(result.code, 0 if centroid and ring else 1, str(result))
+
+
+def with_row(rows, number, row):
+    rows = list(rows)
+    rows[number] = row
+    return tuple(rows)
+
+
+class CleanArray(CaparrayCheckCase):
+    def test_clean_array_passes(self):
+        result = self.check(self.draw())
+        self.assertVerdicts(result, True, True)
+        self.assertEqual(result.line("centroid"), "PASS centroid: Cs 0.0 nm, DAC 0.0 nm, Ci 0.0 nm from the "
+                                                  "array centre, limit 10 nm (5, 4 and 6 units)")
+        self.assertIn("closed around 15 active units, 20 dummies on VSS, 7 x 5 grid", result.line("dummy ring"))
+
+    def test_floating_ring_dummies_fail(self):
+        rows = tuple(row.replace("R", "X") for row in caparray_layouts.CLEAN_ROWS)
+        result = self.check(self.draw(rows=rows))
+        self.assertVerdicts(result, True, False)
+        self.assertIn("dummy at column 1, row 1 (0.000, 0.000 um) is on no labelled net, not VSS, 20 of 20 dummies",
+                      result.line("dummy ring"))
+
+    def test_one_floating_dummy_fails(self):
+        rows = with_row(caparray_layouts.CLEAN_ROWS, 4, "R R  R  X  R  R R")
+        result = self.check(self.draw(rows=rows))
+        self.assertVerdicts(result, True, False)
+        self.assertIn("dummy at column 4, row 5", result.line("dummy ring"))
+        self.assertIn("1 of 20 dummies untied", result.line("dummy ring"))
+
+
+class Centroid(CaparrayCheckCase):
+    CS = (1, 1)
+    CI = (2, 1)
+    DAC = (3, 1)
+
+    def shifted(self, shift):
+        return self.check(self.draw(shift=shift))
+
+    def test_cs_just_past_the_limit_fails(self):
+        for dx, dy in ((55, 0), (-55, 0), (0, 55), (0, -55)):
+            with self.subTest(dx=dx, dy=dy):
+                result = self.shifted({self.CS: (dx, dy)})
+                self.assertVerdicts(result, False, True)
+                self.assertEqual(result.distances(), {"Cs": 11.0, "DAC": 0.0, "Ci": 0.0})
+
+    def test_cs_just_inside_the_limit_passes(self):
+        for dx, dy in ((45, 0), (-45, 0), (0, 45), (0, -45)):
+            with self.subTest(dx=dx, dy=dy):
+                result = self.shifted({self.CS: (dx, dy)})
+                self.assertVerdicts(result, True, True)
+                self.assertEqual(result.distances()["Cs"], 9.0)
+
+    def test_at_the_limit_passes(self):
+        for dx, dy in ((50, 0), (30, 40), (-40, -30)):
+            with self.subTest(dx=dx, dy=dy):
+                result = self.shifted({self.CS: (dx, dy)})
+                self.assertVerdicts(result, True, True)
+                self.assertEqual(result.distances()["Cs"], 10.0)
+
+    def test_dac_past_and_inside_the_limit(self):
+        for shift, passed, distance in ((44, False, 11.0), (-44, False, 11.0), (36, True, 9.0)):
+            with self.subTest(shift=shift):
+                result = self.shifted({self.DAC: (0, shift)})
+                self.assertVerdicts(result, passed, True)
+                self.assertEqual(result.distances(), {"Cs": 0.0, "DAC": distance, "Ci": 0.0})
+
+    def test_ci_past_and_inside_the_limit(self):
+        for shift, passed, distance in ((66, False, 11.0), (54, True, 9.0)):
+            with self.subTest(shift=shift):
+                result = self.shifted({self.CI: (shift, 0)})
+                self.assertVerdicts(result, passed, True)
+                self.assertEqual(result.distances(), {"Cs": 0.0, "DAC": 0.0, "Ci": distance})
+
+    def test_cs_worse_than_ci_fails(self):
+        result = self.shifted({self.CS: (55, 0), self.CI: (18, 0)})
+        self.assertVerdicts(result, False, True)
+        self.assertEqual(result.distances(), {"Cs": 11.0, "DAC": 0.0, "Ci": 3.0})
+
+    def test_ci_worse_than_cs_fails(self):
+        result = self.shifted({self.CS: (15, 0), self.CI: (66, 0)})
+        self.assertVerdicts(result, False, True)
+        self.assertEqual(result.distances(), {"Cs": 3.0, "DAC": 0.0, "Ci": 11.0})
+
+    def test_unequal_offsets_inside_the_limit_pass_in_both_orders(self):
+        for shift, distances in (({self.CS: (45, 0), self.CI: (18, 0)}, {"Cs": 9.0, "DAC": 0.0, "Ci": 3.0}),
+                                 ({self.CS: (15, 0), self.CI: (54, 0)}, {"Cs": 3.0, "DAC": 0.0, "Ci": 9.0})):
+            with self.subTest(shift=shift):
+                result = self.shifted(shift)
+                self.assertVerdicts(result, True, True)
+                self.assertEqual(result.distances(), distances)
+
+    def test_offset_matches_shift_over_count(self):
+        shift = 61.0
+        count = sum(row.split().count("I") for row in caparray_layouts.CLEAN_ROWS)
+        result = self.shifted({self.CI: (int(shift), 0)})
+        self.assertVerdicts(result, False, True)
+        self.assertLessEqual(abs(result.distances()["Ci"] - shift / count), 0.1, str(result))
+
+    def test_units_are_weighted_by_area(self):
+        # An enlarged Cs unit keeps its centre, so only area weighting moves Cs
+        size = 5.5
+        path = os.path.join(self.folder(), "int1_caparray.gds")
+        pitches = caparray_layouts.draw(path, sizes={self.CS: size})
+        result = self.check(path)
+        self.assertVerdicts(result, False, True)
+        normal = caparray_layouts.MIM_SIZE ** 2
+        cs_count = 5
+        reach = math.hypot(2 * pitches["pitch_x"], 1 * pitches["pitch_y"]) * 1000.0
+        expected = (size ** 2 - normal) * reach / (size ** 2 + (cs_count - 1) * normal)
+        self.assertLessEqual(abs(result.distances()["Cs"] - expected), 0.1, "%s\nexpected %.2f" % (result, expected))
+
+
+class DummyRing(CaparrayCheckCase):
+    def test_missing_corner_dummy_fails(self):
+        cases = (
+            (0, ". R  R  R  R  R R", "Cs unit at column 2, row 2", "lower left"),
+            (4, "R R  R  R  R  R .", "Cs unit at column 6, row 4", "upper right"),
+        )
+        for number, row, unit, side in cases:
+            with self.subTest(row=row):
+                result = self.check(self.draw(rows=with_row(caparray_layouts.CLEAN_ROWS, number, row)))
+                self.assertVerdicts(result, True, False)
+                self.assertIn("%s " % unit, result.line("dummy ring"))
+                self.assertIn("has no unit to its %s, 1 of 15 active units exposed" % side, result.line("dummy ring"))
+
+    def test_missing_edge_dummy_fails(self):
+        rows = with_row(caparray_layouts.CLEAN_ROWS, 0, "R R  R  .  R  R R")
+        result = self.check(self.draw(rows=rows))
+        self.assertVerdicts(result, True, False)
+        self.assertIn("Ci unit at column 3, row 2 ", result.line("dummy ring"))
+        self.assertIn("has no unit to its lower right, 3 of 15 active units exposed", result.line("dummy ring"))
+
+    def test_missing_side_dummy_fails(self):
+        rows = with_row(caparray_layouts.CLEAN_ROWS, 2, ".  I  D1 S  D2 I R")
+        result = self.check(self.draw(rows=rows))
+        self.assertVerdicts(result, True, False)
+        self.assertIn("Cs unit at column 2, row 2 ", result.line("dummy ring"))
+        self.assertIn("has no unit to its upper left, 3 of 15 active units exposed", result.line("dummy ring"))
+
+    def test_units_outside_the_ring_fail(self):
+        rows = (
+            ". . R R  R  R  R  R R . .",
+            ". . R S  I  D0 I  S R . .",
+            "S . R I  D1 S  D2 I R . S",
+            ". . R S  I  D3 I  S R . .",
+            ". . R R  R  R  R  R R . .",
+        )
+        result = self.check(self.draw(rows=rows))
+        self.assertVerdicts(result, True, False)
+        self.assertIn("Cs unit at column 1, row 3 ", result.line("dummy ring"))
+        self.assertIn("has no unit to its lower left, 2 of 17 active units exposed", result.line("dummy ring"))
+
+    def test_hole_in_the_core_fails(self):
+        rows = with_row(caparray_layouts.CLEAN_ROWS, 2, "R I  D1 .  D2 I R")
+        result = self.check(self.draw(rows=rows))
+        self.assertVerdicts(result, True, False)
+        self.assertIn("8 of 14 active units exposed", result.line("dummy ring"))
+
+
+class Inputs(CaparrayCheckCase):
+    def test_no_mim(self):
+        self.assertInputError(self.check(self.draw(mim=False)), "mim", "0")
+
+    def test_missing_groups(self):
+        cases = (
+            ("Cs", [row.replace("S", "F") for row in caparray_layouts.CLEAN_ROWS]),
+            ("Ci", [row.replace("I", "F") for row in caparray_layouts.CLEAN_ROWS]),
+            ("DAC", [re.sub(r"D[0-9]", "F ", row) for row in caparray_layouts.CLEAN_ROWS]),
+        )
+        for group, rows in cases:
+            with self.subTest(group=group):
+                self.assertInputError(self.check(self.draw(rows=rows)), "group", group)
+
+    def test_missing_bs_label(self):
+        self.assertInputError(self.check(self.draw(labels={"BS": "missing"})), "group", "Cs")
+
+    def test_label_off_metal(self):
+        for net in ("BS", "BD2", "VSS"):
+            with self.subTest(net=net):
+                self.assertInputError(self.check(self.draw(labels={net: "offmetal"})), "label", net)
+
+    def test_two_nets_under_one_label(self):
+        self.assertInputError(self.check(self.draw(labels={"BI": "on BS"})), "label", "BS")
+
+    def test_missing_gds(self):
+        self.assertInputError(self.check(os.path.join(self.folder(), "int1_caparray.gds")), "gds")
+
+    def test_garbage_gds(self):
+        path = os.path.join(self.folder(), "int1_caparray.gds")
+        generator = random.Random(11)
+        with open(path, "wb") as stream:
+            stream.write(bytes(generator.randrange(256) for _ in range(4096)))
+        self.assertInputError(self.check(path), "gds")
+
+    def test_truncated_gds(self):
+        path = self.draw()
+        with open(path, "rb") as stream:
+            data = stream.read()
+        with open(path, "wb") as stream:
+            stream.write(data[:len(data) // 2])
+        self.assertInputError(self.check(path), "gds")
+
+    def test_text_that_is_not_gds(self):
+        path = os.path.join(self.folder(), "int1_caparray.gds")
+        with open(path, "w") as stream:
+            stream.write("DS 1 1 1;\n9 int1_caparray;\nDF;\nE\n")
+        self.assertInputError(self.check(path), "gds")
+
+    def test_missing_top_cell(self):
+        self.assertInputError(self.check("--cell", "int1_pair", self.draw()), "cell", "int1_pair")
+
+    def test_kit_layer_file_passes(self):
+        self.assertVerdicts(self.check("--layers", kit_layer_file(), self.draw()), True, True)
+
+    def test_layers_missing_from_the_table(self):
+        for name in ("MIM.drawing", "TopMetal1.text", "Via4.drawing"):
+            with self.subTest(name=name):
+                layers = self.layer_file("<name>%s</name>" % name, "<name>%s.gone</name>" % name)
+                self.assertInputError(self.check("--layers", layers, self.draw()), "layer", name)
+
+    def test_unparsed_layer(self):
+        layers = self.layer_file("<source>36/0</source>", "<source>36/x</source>")
+        self.assertInputError(self.check("--layers", layers, self.draw()), "layer", "MIM.drawing")
+
+    def test_garbled_layer_file(self):
+        layers = self.layer_file("</layer-properties>", "</layer-propert")
+        self.assertInputError(self.check("--layers", layers, self.draw()), "layers")
+
+    def test_missing_layer_file(self):
+        layers = os.path.join(self.folder(), "none.lyp")
+        self.assertInputError(self.check("--layers", layers, self.draw()), "layers")
+
+    def test_unknown_kit(self):
+        self.assertInputError(self.check("--kit", "nokit", self.draw()), "kit", "nokit")
+
+    def test_pdk_root_unset(self):
+        environment = dict(os.environ)
+        environment.pop("PDK_ROOT", None)
+        self.assertInputError(self.check(self.draw(), environment=environment), "PDK_ROOT")
+
+    def test_unknown_option(self):
+        self.assertInputError(self.check("--limit", "20", self.draw()), "option")
+
+    def test_no_gds_given(self):
+        self.assertInputError(self.check(), "gds")
+
+
+class RealCell(CaparrayCheckCase):
+    def setUp(self):
+        self.path, error = draw_real_cell()
+        if error:
+            self.fail(error)
+
+    def test_int1_caparray_passes(self):
+        result = self.check(self.path)
+        self.assertVerdicts(result, True, True)
+        self.assertIn("(15, 15 and 23 units)", result.line("centroid"))
+        self.assertIn("closed around 53 active units", result.line("dummy ring"))
+
+    def test_missing_ring_dummy_fails(self):
+        path = os.path.join(self.folder(), "drop.gds")
+        caparray_planted.drop_ring_dummy(self.path, path)
+        result = self.check("--cell", "int1_caparray", path)
+        self.assertVerdicts(result, True, False)
+        self.assertIn(" active units exposed", result.line("dummy ring"))
+
+    def test_cs_and_ci_exchanged_fails(self):
+        base = self.check(self.path).distances()
+        path = os.path.join(self.folder(), "swap.gds")
+        cs_unit, ci_unit = caparray_planted.swap_cs_and_ci(self.path, path)
+        result = self.check("--cell", "int1_caparray", path)
+        self.assertVerdicts(result, False, True)
+        self.assertIn("(15, 15 and 23 units)", result.line("centroid"))
+
+        # Each group moves by the exchange distance over its own count
+        step = cs_unit.distance(ci_unit) * 1000.0
+        for name, count in (("Cs", 15), ("Ci", 23)):
+            moved = result.distances()[name]
+            self.assertLessEqual(abs(moved - step / count), base[name] + 0.1, "%s: %s" % (name, result))
+        self.assertEqual(result.distances()["DAC"], base["DAC"], str(result))
+
+
+if __name__ == "__main__":
+    unittest.main()
