@@ -65,7 +65,8 @@ test:
 	tests/stage independent $(MAKE) independent
 	tests/stage doc $(MAKE) doc DOCDIR=build/doc
 	tests/stage layout-check-tests $(PYTHON) tests/layout/run.py
-	tests/stage layout-check $(PYTHON) sakit/layout_check.py build/gds/int1_pair.gds
+	tests/stage layout-check-pair $(PYTHON) sakit/layout_check.py build/gds/int1_pair.gds
+	tests/stage layout-check-caparray $(PYTHON) sakit/layout_check.py build/gds/int1_caparray.gds
 	tests/stage signoff signoff run signoff/int1.toml -v
 
 clean:

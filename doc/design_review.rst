@@ -49,7 +49,8 @@ that cover it, is held by ``sakit:review:design_review_table``.
      - High
      - The folding nodes move down to about 0.15 V and every output device
        is sized for its saturation voltage at 85 °C. VCM follows VDD/2 and
-       the references follow VCM. Sakit predicts the swing of each side at
+       the references follow VCM (R15 below moves VCM to the centre of the
+       output stack). Sakit predicts the swing of each side at
        1.08 V. The swing bench reads the open-loop incremental gain, because
        the closed-loop gain hides a collapse until it reaches 1/β.
      - The swing prediction test of the sizing step, and the swing bench at
@@ -79,15 +80,15 @@ that cover it, is held by ``sakit:review:design_review_table``.
        node. That cascode turns off and the NMOS booster saturates, which
        adds 1 to 3 ns of recovery that eq. 3.19 does not model.
      - High
-     - The tail is cut to 0.7 mA and each PMOS top source carries 0.4 mA, so
-       every sink carries 1.1 mA and the pair runs near gm/ID 17. Sakit
-       rejects a sizing in which a sink carries less than the tail. The
-       switch drives move to their own supply DVDD. The supply row was to
-       read VDD only, which R12 below reverses.
-     - A sizing test with a sink just under the tail, and the settle and
-       supply benches. None exists yet. They are pending as
-       ``sakit:sizing:int1``, ``int1:spec:settling*`` and
-       ``int1:spec:supply_current*``.
+     - The tail is cut to 0.7 mA and each PMOS top source carries 0.4 mA,
+       and the pair runs near gm/ID 17. A sink carries half the tail plus
+       its branch, so 0.75 mA, and under full steering its cascode keeps
+       only 0.05 mA. R13 below replaces these figures and the rule on the
+       sink current. The switch drives move to their own supply DVDD. The
+       supply row was to read VDD only, which R12 below reverses.
+     - The sizing test of R13 and the settle and supply benches. None
+       exists yet. They are pending as ``sakit:sizing:int1``,
+       ``int1:spec:settling*`` and ``int1:spec:supply_current*``.
    * - R5
      - The loads file was to carry the whole C_L, which already includes
        Ci (1 - β) and the CMFB and compensation capacitors inside int1. The
@@ -220,6 +221,113 @@ them here, and each stays on the pending list under the row named beside it.
        beside it, and the drives are part of the current budget.
      - The supply bench on the extracted int1, held by
        ``int1:spec:supply_current*``.
+
+Third review
+------------
+
+After R10 to R12 had changed the transistor layer and the benches, one more
+reader who had no part in the plan went through it at limits, corners, mode
+changes and start-up. Five faults came with a hand calculation, each held when
+we traced it through the plan, and the plan was changed for all five. R13
+replaces the current figures of R4, and R16 completes R12. As before, no block
+or bench that these cases need exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 31 7 29 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The budget of R4 gave each folding sink the tail plus its branch,
+       1.1 mA. By Kirchhoff's current law a sink carries I_tail/2 + I_branch,
+       which is 0.35 + 0.40 = 0.75 mA. Under full steering the cascode then
+       keeps 0.05 mA, and a check of the form "sink above tail" passes with
+       50 µA to spare. Sinks and the VBCM replica sized for 1.1 mA would
+       instead leave 0.20 mA to the CMFB half and put the output common mode
+       70 to 100 mV low.
+     - High
+     - I_sink = I_tail/2 + I_branch in the budget, the replica and the check.
+       Sakit rejects a sizing in which I_branch - I_tail/2 is less than 20%
+       of I_branch. The budget becomes a tail of 0.64 mA and branches of
+       0.42 mA, 1.86 mA in all with the drives and IBIAS, so a sink carries
+       0.74 mA and the cascode keeps 0.10 mA (24%). The slew current of each
+       side is I_tail/2.
+     - A sizing test just past the 20% floor, and the settle and cm benches.
+       They are pending as ``sakit:sizing:int1``, ``int1:spec:settling*``,
+       ``int1:spec:cm_offset*`` and ``int1:spec:cm_error*``.
+   * - R14
+     - The summing nodes inside int1 have no DC path, so at the operating
+       point the OTA runs open loop. At 85 dB an input error of 28 µV moves
+       the output by 0.5 V, and mismatch gives far more. The first case of
+       the step bench (zero input, code 0) would start clipped and read
+       about 0.04 V against 0.405 V, and the settle bench would time an
+       overload recovery (8.6 to 10.6 ns instead of 7.6 ns).
+     - High
+     - Every bench of int1 starts from zero charge, with uic and the
+       supplies ramped from 0 V, and runs warm-up periods with codes 7 and 8
+       alternating. A bench fails if the differential output before its
+       first measured step is more than 50 mV from where it should start.
+     - The step, settle and cm benches on int1. They are pending as
+       ``int1:spec:settling*`` (the step and settle benches),
+       ``int1:spec:cm_offset*`` and ``int1:spec:cm_error*``.
+   * - R15
+     - The swing was taken as the sum of the rooms above and below VCM. The
+       two outputs move by equal and opposite amounts, so the narrower room
+       sets it, 4 × 0.25 V = 1.00 Vpp at ss_hot rather than 1.02 Vpp. With
+       the output common mode 20 mV off, which the cm rows allow, it is
+       0.92 Vpp, while a swing bench with its servo exactly at VCM reads
+       1.00 Vpp and passes.
+     - High
+     - The swing is predicted as four times the narrower room, counted from
+       VCM - 20 mV downwards and from VCM + 20 mV upwards. The devices of the
+       output stack are sized for a saturation voltage of at most 0.11 V at
+       ss_hot with the folding nodes near 0.12 V, which gives about
+       1.16 Vpp. The swing bench runs with its servo at VCM - 20 mV and at
+       VCM + 20 mV and reports the smaller width.
+     - The swing prediction test, and the swing bench at ss_hot, ss_cold
+       and sf_cold. They are pending as ``sakit:sizing:int1`` and
+       ``int1:spec:swing*``.
+   * - R16
+     - Only the complement inverters ran on DVDD. The bench's own sources on
+       P1, P1E, P2, P2E and D[14:0] charged the other switch gates directly,
+       about half of 1.5 pF, so 0.036 mA and the 10 µA of IBIAS never reached
+       supply.idd_ma. At 1.95 mA on VDD the bench reads 1.986 mA while the
+       block draws 2.022 mA.
+     - Medium
+     - Every switch gate of either polarity is driven by a buffer on DVDD
+       inside int1, so the bench sources drive only buffer inputs.
+       supply.idd_ma is the sum of the VDD, DVDD and IBIAS currents, as the
+       notes Drawn cells of the first integrator state.
+     - The supply bench on the extracted int1, pending as
+       ``int1:spec:supply_current*``.
+   * - R17
+     - In the non-overlap gaps the feedforward sampling switch is open and
+       the phase-2 loads are not yet connected, so the output carries only
+       what stays connected. With the compensation sized for 60° at the hold
+       load, a gap load of 0.65 pF (a 0.1 pF feedforward capacitor at 0.9×)
+       gives about 56°, while a loop bench at the hold load passes.
+     - Medium
+     - The gaps are a configuration of the C_L table that holds only the
+       capacitors that stay connected. C_L,min comes from it, and the
+       compensation is sized and the loop bench is run there.
+     - The loop bench at ff_cold in the gap configuration, and a test that
+       C_L,min comes from the gap rows. They are pending as
+       ``int1:spec:phase_margin*`` and ``sakit:system:cl_beta``.
+
+R15 also changed where VCM sits. The kit's model keeps the saturation voltage
+near 0.13 V in weak inversion at ss and 85 °C, so the plan counts an
+effective saturation voltage instead (the drain voltage at which gm/gds falls
+to half), and VCM is put at the centre of the output stack, which sizing
+chooses, rather than at VDD/2 as R2 had it. The architecture records a quick
+simulation of one output's stack at ss, 85 °C and 1.08 V with ideal
+boosters, which read 1.18 to 1.26 Vpp by the swing row's own criterion with
+the common mode 20 mV off, at widths of 400 µm (NMOS) and 600 µm (PMOS). We
+have not rerun it. Swing is then traded against settling and phase margin
+through the device widths.
 
 Any later change to the architecture goes through the same review, and its
 findings are added to this table.

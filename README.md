@@ -41,4 +41,4 @@ PDK_ROOT must point at the folder that holds ihp-sg13g2.
 
 Sign-off is the `signoff` command, configured in `signoff/int1.toml`, which includes the locked limits in `signoff/int1.limits.toml`. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints. That list holds every row, cell and view of the specification that is not built or not met yet.
 
-Our own layout check (`sakit/layout_check.py`) confirms that the input pair's guard ring is closed around it, that the centroids of its two devices coincide within 10 nm and that every row ends in a dummy.
+Our own layout check (`sakit/layout_check.py`) reads the GDS of either drawn cell. On int1_pair it confirms that the ntap ring is closed around every gate and the ptap ring around it, that each ring has contacts on all four sides and closed Metal1 and is on its net (BODY and VSS), that the centroids of INP and INN coincide within 10 nm, that every row ends in a dummy and that every dummy has its gate, source and drain on BODY. On int1_caparray it confirms that the centroids of Cs, the DAC group and Ci each lie within 10 nm of the array centre and that a ring of dummies on VSS closes around every active unit.
