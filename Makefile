@@ -4,6 +4,9 @@ SPEC ?= specs/reference.tcl
 CELLS := int1_pair int1_caparray
 SAKIT := bin/sakit
 PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+# Python leaves no bytecode beside the sources, so a test run leaves the tree as it was
+export PYTHONDONTWRITEBYTECODE = 1
 DOCDIR ?= doc
 POINTS ?= 16384
 SEED ?= 1

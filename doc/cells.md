@@ -57,13 +57,13 @@ The pins of int1 that these rules name:
 
 ## Sign-off figures
 
-From `signoff run signoff/int1.toml` on commit 9d0cb22 (SIGNOFF OPEN, with drc, lvs and pex passing for both cells):
+From `signoff run signoff/int1.toml` in `.ci/run` on a clean clone of commit d6e64ab (SIGNOFF OPEN, with drc, lvs and pex passing for both cells):
 
 | cell | size | area | wiring capacitance (Magic, C only) | LVS |
 |---|---|---|---|---|
 | int1_pair | 41.64 um x 16.73 um | 697 um² | 118 fF | 2 devices, 7 ports |
-| int1_caparray | 104.75 um x 62.45 um | 6542 um² | 320 fF | 17 devices, 19 ports |
+| int1_caparray | 104.75 um x 62.45 um | 6542 um² | 324 fF | 17 devices, 19 ports |
 
-Our layout check on int1_pair in the same run reports a closed ntap ring around all 104 gates, a closed ptap ring around it, 0.0 nm between the centroids of INP and INN and a dummy at both ends of each row.
+Our layout check in the same run reports, for int1_pair, an ntap ring around all 104 gates and a ptap ring around it, each with contacts on all four sides, closed Metal1 and its net (BODY and VSS), 0.0 nm between the centroids of INP and INN, and 8 dummy gates with gate, source and drain on BODY at the row ends. For int1_caparray it reports Cs, the DAC group and Ci each 0.0 nm from the array centre, and 38 dummies on VSS (the ring of 36 and the two fillers) with the ring closed around the 53 active units.
 
 Two sides of the array take 13,080 um², which is most of the 20,000 um² stretch row for the whole integrator. The ring of dummies is 36 of the 91 units.
