@@ -3,7 +3,6 @@
 import math
 import re
 import statistics
-import sys
 
 import klayout.db as db
 

@@ -1,6 +1,7 @@
 # Shared parts of the layout check tests: running the check and reading its lines
 
 import os
+import random
 import re
 import shutil
 import subprocess
@@ -74,3 +75,56 @@ class CheckCase(unittest.TestCase):
         with open(path, "w") as stream:
             stream.write(text.replace(old, new, 1))
         return path
+
+
+# Inputs that every cell's check refuses in the same way; a test class
+# names its cell and draws a clean layout of it
+class FileInputs:
+    cell = None
+
+    def cell_file(self):
+        return os.path.join(self.folder(), "%s.gds" % self.cell)
+
+    def test_missing_gds(self):
+        self.assertInputError(self.check(self.cell_file()), "gds")
+
+    def test_garbage_gds(self):
+        generator = random.Random(7)
+        with open(self.cell_file(), "wb") as stream:
+            stream.write(bytes(generator.randrange(256) for _ in range(4096)))
+        self.assertInputError(self.check(self.cell_file()), "gds")
+
+    def test_truncated_gds(self):
+        path = self.draw()
+        with open(path, "rb") as stream:
+            data = stream.read()
+        with open(path, "wb") as stream:
+            stream.write(data[:len(data) // 2])
+        self.assertInputError(self.check(path), "gds")
+
+    def test_text_that_is_not_gds(self):
+        with open(self.cell_file(), "w") as stream:
+            stream.write("DS 1 1 1;\n9 %s;\nDF;\nE\n" % self.cell)
+        self.assertInputError(self.check(self.cell_file()), "gds")
+
+    def test_garbled_layer_file(self):
+        layers = self.layer_file("</layer-properties>", "</layer-propert")
+        self.assertInputError(self.check("--layers", layers, self.draw()), "layers")
+
+    def test_missing_layer_file(self):
+        layers = os.path.join(self.folder(), "none.lyp")
+        self.assertInputError(self.check("--layers", layers, self.draw()), "layers")
+
+    def test_unknown_kit(self):
+        self.assertInputError(self.check("--kit", "nokit", self.draw()), "kit", "nokit")
+
+    def test_pdk_root_unset(self):
+        environment = dict(os.environ)
+        environment.pop("PDK_ROOT", None)
+        self.assertInputError(self.check(self.draw(), environment=environment), "PDK_ROOT")
+
+    def test_unknown_option(self):
+        self.assertInputError(self.check("--tolerance", "20", self.draw()), "option")
+
+    def test_no_gds_given(self):
+        self.assertInputError(self.check(), "gds")

@@ -1,6 +1,5 @@
 import math
 import os
-import random
 import re
 import subprocess
 import unittest
@@ -226,7 +225,9 @@ class DummyRing(CaparrayCheckCase):
         self.assertIn("8 of 14 active units exposed", result.line("dummy ring"))
 
 
-class Inputs(CaparrayCheckCase):
+class Inputs(checking.FileInputs, CaparrayCheckCase):
+    cell = "int1_caparray"
+
     def test_no_mim(self):
         self.assertInputError(self.check(self.draw(mim=False)), "mim", "0")
 
@@ -251,30 +252,6 @@ class Inputs(CaparrayCheckCase):
     def test_two_nets_under_one_label(self):
         self.assertInputError(self.check(self.draw(labels={"BI": "on BS"})), "label", "BS")
 
-    def test_missing_gds(self):
-        self.assertInputError(self.check(os.path.join(self.folder(), "int1_caparray.gds")), "gds")
-
-    def test_garbage_gds(self):
-        path = os.path.join(self.folder(), "int1_caparray.gds")
-        generator = random.Random(11)
-        with open(path, "wb") as stream:
-            stream.write(bytes(generator.randrange(256) for _ in range(4096)))
-        self.assertInputError(self.check(path), "gds")
-
-    def test_truncated_gds(self):
-        path = self.draw()
-        with open(path, "rb") as stream:
-            data = stream.read()
-        with open(path, "wb") as stream:
-            stream.write(data[:len(data) // 2])
-        self.assertInputError(self.check(path), "gds")
-
-    def test_text_that_is_not_gds(self):
-        path = os.path.join(self.folder(), "int1_caparray.gds")
-        with open(path, "w") as stream:
-            stream.write("DS 1 1 1;\n9 int1_caparray;\nDF;\nE\n")
-        self.assertInputError(self.check(path), "gds")
-
     def test_missing_top_cell(self):
         self.assertInputError(self.check("--cell", "int1_pair", self.draw()), "cell", "int1_pair")
 
@@ -290,28 +267,6 @@ class Inputs(CaparrayCheckCase):
     def test_unparsed_layer(self):
         layers = self.layer_file("<source>36/0</source>", "<source>36/x</source>")
         self.assertInputError(self.check("--layers", layers, self.draw()), "layer", "MIM.drawing")
-
-    def test_garbled_layer_file(self):
-        layers = self.layer_file("</layer-properties>", "</layer-propert")
-        self.assertInputError(self.check("--layers", layers, self.draw()), "layers")
-
-    def test_missing_layer_file(self):
-        layers = os.path.join(self.folder(), "none.lyp")
-        self.assertInputError(self.check("--layers", layers, self.draw()), "layers")
-
-    def test_unknown_kit(self):
-        self.assertInputError(self.check("--kit", "nokit", self.draw()), "kit", "nokit")
-
-    def test_pdk_root_unset(self):
-        environment = dict(os.environ)
-        environment.pop("PDK_ROOT", None)
-        self.assertInputError(self.check(self.draw(), environment=environment), "PDK_ROOT")
-
-    def test_unknown_option(self):
-        self.assertInputError(self.check("--limit", "20", self.draw()), "option")
-
-    def test_no_gds_given(self):
-        self.assertInputError(self.check(), "gds")
 
 
 class RealCell(CaparrayCheckCase):

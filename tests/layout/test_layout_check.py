@@ -1,5 +1,4 @@
 import os
-import random
 import unittest
 
 import checking
@@ -202,7 +201,6 @@ class RowDummies(LayoutCheckCase):
                 self.assertIn("row 1", line)
                 self.assertIn("row 2", line)
 
-
     def test_each_dummy_terminal_left_floating_fails(self):
         for row, slot in ((0, 0), (1, 5)):
             for terminal in ("gate", "source", "drain"):
@@ -218,30 +216,8 @@ class RowDummies(LayoutCheckCase):
         self.assertIn("4 dummy gates with gate, source and drain on BODY", line)
 
 
-class Inputs(LayoutCheckCase):
-    def test_missing_gds(self):
-        self.assertInputError(self.check(os.path.join(self.folder(), "int1_pair.gds")), "gds")
-
-    def test_garbage_gds(self):
-        path = os.path.join(self.folder(), "int1_pair.gds")
-        generator = random.Random(7)
-        with open(path, "wb") as stream:
-            stream.write(bytes(generator.randrange(256) for _ in range(4096)))
-        self.assertInputError(self.check(path), "gds")
-
-    def test_truncated_gds(self):
-        path = self.draw()
-        with open(path, "rb") as stream:
-            data = stream.read()
-        with open(path, "wb") as stream:
-            stream.write(data[:len(data) // 2])
-        self.assertInputError(self.check(path), "gds")
-
-    def test_text_that_is_not_gds(self):
-        path = os.path.join(self.folder(), "int1_pair.gds")
-        with open(path, "w") as stream:
-            stream.write("DS 1 1 1;\n9 int1_pair;\nDF;\nE\n")
-        self.assertInputError(self.check(path), "gds")
+class Inputs(checking.FileInputs, LayoutCheckCase):
+    cell = "int1_pair"
 
     def test_missing_top_cell(self):
         self.assertInputError(self.check("--cell", "int1_ota", self.draw()), "cell")
@@ -291,28 +267,6 @@ class Inputs(LayoutCheckCase):
         self.assertInputError(result, "layer")
         self.assertIn("Metal2.text", result.errors[0])
 
-    def test_garbled_layer_file(self):
-        layers = self.layer_file("</layer-properties>", "</layer-propert")
-        self.assertInputError(self.check("--layers", layers, self.draw()), "layers")
-
-    def test_missing_layer_file(self):
-        layers = os.path.join(self.folder(), "none.lyp")
-        self.assertInputError(self.check("--layers", layers, self.draw()), "layers")
-
-    def test_unknown_kit(self):
-        self.assertInputError(self.check("--kit", "nokit", self.draw()), "kit")
-
-    def test_pdk_root_unset(self):
-        environment = dict(os.environ)
-        environment.pop("PDK_ROOT", None)
-        self.assertInputError(self.check(self.draw(), environment=environment), "PDK_ROOT")
-
-    def test_unknown_option(self):
-        self.assertInputError(self.check("--tolerance", "20", self.draw()), "option")
-
-    def test_no_gds_given(self):
-        self.assertInputError(self.check(), "gds")
-
 
 class RealCell(LayoutCheckCase):
     def setUp(self):
@@ -330,7 +284,6 @@ class RealCell(LayoutCheckCase):
                 result = self.check("--cell", "int1_pair", path)
                 self.assertVerdicts(result, False, True, True)
                 self.assertIn("%s ring open" % ring, result.line("guard ring"))
-
 
     def planted(self, name, plant, *arguments):
         path = os.path.join(self.folder(), "%s.gds" % name)
