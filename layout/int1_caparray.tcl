@@ -878,7 +878,7 @@ proc caparray_check {sizes offsets} {
     }
     set named {}
     foreach item [lsort -real -decreasing -index 1 $off] {
-        lappend named [format "%s centroid %.3f um" {*}$item]
+        lappend named [format "%s centroid %.4f um" {*}$item]
     }
     error "int1_caparray = [list {*}$sizes]: [join $named {, }] off the array centre"
 }

@@ -283,7 +283,7 @@ test inner-3.10 {a DAC pair does not move to cells on the boundary} {
 
 test offset-4.1 {one unit each: Cs takes the centre and the others one pitch out} -body {
     caparray_plan {unit_w 5.75 unit_l 5.75 cs 1 dac 1 ci 1}
-} -returnCodes error -result {int1_caparray = unit_w 5.75 unit_l 5.75 cs 1 dac 1 ci 1: dac centroid 7.550 um, ci centroid 7.550 um off the array centre}
+} -returnCodes error -result {int1_caparray = unit_w 5.75 unit_l 5.75 cs 1 dac 1 ci 1: dac centroid 7.5500 um, ci centroid 7.5500 um off the array centre}
 
 proc offset_named {message name} {
     if {![regexp "(?:: |, )$name centroid (\\S+) um" $message -> size]} {
@@ -300,7 +300,7 @@ test offset-4.2 {swapping the Cs and Ci counts swaps the sizes of their offsets}
     lappend codes [catch {caparray_plan {unit_w 5.75 unit_l 5.75 cs 3 dac 1 ci 1}} small_ci]
     lappend codes [catch {caparray_plan {unit_w 5.75 unit_l 5.75 cs 1 dac 1 ci 3}} small_cs]
     list $codes [offset_named $small_ci cs] [offset_named $small_cs ci] [offset_named $small_ci ci] [offset_named $small_cs cs]
-} {{1 1} 2.860 2.860 4.075 4.075}
+} {{1 1} 2.8598 2.8598 4.0750 4.0750}
 
 test offset-4.3 {an odd filler count is balanced by three boundary fillers} {
     set plan [caparray_plan {unit_w 5.75 unit_l 5.75 cs 15 dac 15 ci 22}]
@@ -323,7 +323,7 @@ test offset-4.5 {the same counts are centred on the next odd core} {
 
 test offset-4.6 {an offset just past 10 nm fails} -body {
     caparray_check {cs 1} {cs {0.0 0.0} dac {0.0101 0.0} ci {0.0 0.0}}
-} -returnCodes error -result {int1_caparray = cs 1: dac centroid 0.010 um off the array centre}
+} -returnCodes error -result {int1_caparray = cs 1: dac centroid 0.0101 um off the array centre}
 
 test offset-4.7 {an offset just inside 10 nm passes} {
     caparray_check {cs 1} {cs {0.0 0.0} dac {0.0 0.0099} ci {0.0 -0.0099}}
@@ -331,11 +331,11 @@ test offset-4.7 {an offset just inside 10 nm passes} {
 
 test offset-4.8 {the larger offset is named first, Ci larger} -body {
     caparray_check {cs 1} {cs {0.5 0.0} dac {0.0 0.0} ci {0.0 0.7}}
-} -returnCodes error -result {int1_caparray = cs 1: ci centroid 0.700 um, cs centroid 0.500 um off the array centre}
+} -returnCodes error -result {int1_caparray = cs 1: ci centroid 0.7000 um, cs centroid 0.5000 um off the array centre}
 
 test offset-4.9 {the larger offset is named first, Cs larger} -body {
     caparray_check {cs 1} {cs {0.7 0.0} dac {0.0 0.0} ci {0.0 0.5}}
-} -returnCodes error -result {int1_caparray = cs 1: cs centroid 0.700 um, ci centroid 0.500 um off the array centre}
+} -returnCodes error -result {int1_caparray = cs 1: cs centroid 0.7000 um, ci centroid 0.5000 um off the array centre}
 
 test offset-4.10 {a garbled offset fails} -body {
     caparray_check {cs 1} {cs {0.0 0.0} dac {0.0} ci {0.0 0.0}}
@@ -446,7 +446,7 @@ test command-8.4 {counts that cannot be centred fail in one line and leave the n
     list $code $output $kept
 } -cleanup {
     file delete -force $out
-} -result {1 {sakit: cell = int1_caparray: its generator refused the sizes (int1_caparray = unit_w 5.95 unit_l 5.95 cs 1 dac 1 ci 1: dac centroid 7.750 um, ci centroid 7.750 um off the array centre)} earlier}
+} -result {1 {sakit: cell = int1_caparray: its generator refused the sizes (int1_caparray = unit_w 5.95 unit_l 5.95 cs 1 dac 1 ci 1: dac centroid 7.7500 um, ci centroid 7.7500 um off the array centre)} earlier}
 
 test command-8.5 {counts that cannot be centred fail before Magic starts and leave the layout as it was} -body {
     set out [scratch offcentre_layout]
@@ -462,7 +462,7 @@ test command-8.5 {counts that cannot be centred fail before Magic starts and lea
     list $code $output $kept [glob -nocomplain -directory $out tmp]
 } -cleanup {
     file delete -force $out
-} -result {1 {sakit: cell = int1_caparray: its generator refused the sizes (int1_caparray = unit_w 5.95 unit_l 5.95 cs 1 dac 1 ci 1: dac centroid 7.750 um, ci centroid 7.750 um off the array centre)} earlier {}}
+} -result {1 {sakit: cell = int1_caparray: its generator refused the sizes (int1_caparray = unit_w 5.95 unit_l 5.95 cs 1 dac 1 ci 1: dac centroid 7.7500 um, ci centroid 7.7500 um off the array centre)} earlier {}}
 
 test command-8.3 {a garbled count fails in one line} -body {
     set out [scratch garbled]
