@@ -1,6 +1,7 @@
 # Sakit build and tests
 SIZES ?= tests/cases/int1_first_cut.tcl
 SPEC ?= specs/reference.tcl
+CIRCUIT ?= specs/reference_circuit.tcl
 CELLS := int1_pair int1_caparray
 SAKIT := bin/sakit
 PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
@@ -15,17 +16,19 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 NAME := $(basename $(notdir $(SPEC)))
 SYSTEM := build/system/$(NAME).tcl
+LOADS := build/size/int1_loads.spice
 STREAMS := $(foreach level,-40 -10 -1.5,build/system/stream_$(level).txt)
 PACKAGE := $(wildcard sakit/*.tcl)
 RUN := build/system/run_$(POINTS)_$(SEED)
 
-.PHONY: all layout netlist system independent bench doc test clean
+.PHONY: all layout netlist system loads independent check-loads bench doc test clean
 
-all: layout netlist system
+all: layout netlist system loads
 
 layout: $(GDS)
 netlist: $(NETLISTS)
 system: $(SYSTEM)
+loads: $(LOADS)
 
 build/gds/%.gds: layout/%.tcl layout/common.tcl $(SIZES) $(PACKAGE)
 	$(SAKIT) layout --sizes $(SIZES) $*
@@ -40,8 +43,11 @@ $(RUN):
 	rm -f build/system/run_*
 	touch $@
 
-$(SYSTEM): $(SPEC) $(PACKAGE) $(RUN)
-	$(SAKIT) system --spec $(SPEC) --points $(POINTS) --seed $(SEED)
+$(SYSTEM): $(SPEC) $(CIRCUIT) $(PACKAGE) $(RUN)
+	$(SAKIT) system --spec $(SPEC) --circuit $(CIRCUIT) --points $(POINTS) --seed $(SEED)
+
+$(LOADS): $(SYSTEM) $(PACKAGE)
+	$(SAKIT) loads --system $(SYSTEM)
 
 build/system/stream_%.txt: $(SPEC) $(PACKAGE) $(RUN)
 	$(SAKIT) loop --spec $(SPEC) --level $* --points $(POINTS) --seed $(SEED) --codes $@
@@ -51,8 +57,13 @@ build/system/spectrum_%.tsv: $(SPEC) $(PACKAGE) $(RUN)
 
 # The OSR and level count are given here rather than read from Sakit, so
 # the check stays independent of the code it checks.
-independent: $(STREAMS)
+independent: $(STREAMS) $(SYSTEM) $(LOADS)
 	$(PYTHON) tests/independent/sqnr_check.py --osr 32 --levels 16 $(STREAMS)
+	$(MAKE) check-loads
+
+# No prerequisites, so a fault's copy is checked as its build left it
+check-loads:
+	$(PYTHON) tests/independent/loads_check.py $(SYSTEM) $(LOADS)
 
 bench:
 	tclsh tests/bench/loop.tcl

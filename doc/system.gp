@@ -12,6 +12,7 @@ set xrange [-60:0]
 set yrange [0:120]
 set title "Peak SQNR of the second-order 4-bit CRFF loop (Hann window, ".run.")"
 plot sweep using 1:2 with linespoints pointtype 7 pointsize 0.6 title "OSR 32 (reference)", \
+     sweep using 1:4 with lines dashtype 2 title "OSR 32, quantized coefficients", \
      sweep using 1:3 with linespoints pointtype 5 pointsize 0.6 title "OSR 96 (thesis prototype)", \
      "-" using 1:2 with points pointtype 6 pointsize 2 title "thesis, figure 3.1: 112 dB at -1.5 dBFS"
 -1.5 112

@@ -21,3 +21,20 @@ proc sakit::kit::find {name} {
     }
     return [dict create name $name path $path magicrc $magicrc xschemrc $xschemrc]
 }
+
+# cap_cmim of the kit's ngspice model (capacitors_mod.lib): 1.5 fF/um2 of
+# area, scaled by the corner, and 0.04 fF/um of perimeter, which is not
+namespace eval sakit::kit {
+    variable mim {area_f_per_um2 1.5e-15 perimeter_f_per_um 40e-18 corners {0.9 1.0 1.1}}
+}
+
+proc sakit::kit::mim {width length} {
+    variable mim
+    expr {[dict get $mim area_f_per_um2] * $width * $length
+        + [dict get $mim perimeter_f_per_um] * 2.0 * ($width + $length)}
+}
+
+proc sakit::kit::mim_corners {} {
+    variable mim
+    dict get $mim corners
+}

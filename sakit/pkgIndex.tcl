@@ -1,5 +1,5 @@
 package ifneeded sakit 0.1 [list apply {dir {
-    foreach file {sakit kit sizes layout views spec bounds loop spectrum system} {
+    foreach file {sakit kit sizes layout views spec circuit bounds loop spectrum scaling integrator ktc requirements system loads} {
         source [file join $dir $file.tcl]
     }
     package provide sakit 0.1

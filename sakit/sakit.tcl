@@ -4,11 +4,17 @@ namespace eval sakit {
 Commands:
   sakit help
       Print this text.
-  sakit system [--spec FILE] [--points N] [--seed S] [--out DIR]
+  sakit system [--spec FILE] [--circuit FILE] [--points N] [--seed S] [--out DIR]
       From the modulator specification: the SQNR bound, the CRFF
       coefficients and the peak SQNR against input level, for the
-      specification and for the thesis's prototype at OSR 96. Writes
-      DIR/system/NAME.tcl, NAME.txt and NAME_sqnr.tsv.
+      specification and for the thesis's prototype at OSR 96. Then the
+      scaled and quantized coefficients, the unit capacitors from kT/C,
+      each integrator's C_L/beta table and its gain and settling
+      requirements. Writes DIR/system/NAME.tcl, NAME.txt and NAME_sqnr.tsv.
+  sakit loads [--system FILE] [--out DIR]
+      From a system result (default build/system/reference.tcl): the
+      capacitors outside int1 and outside int1_ota in each configuration,
+      for the benches. Writes DIR/size/int1_loads.spice.
   sakit loop [--spec FILE] [--level DBFS] [--osr N] [--points N] [--seed S]
              [--codes FILE] [--spectrum FILE]
       One run of the behavioural loop. Prints its SQNR and can write the
@@ -22,6 +28,9 @@ Commands:
 
 Options:
   --spec FILE    modulator specification (default specs/reference.tcl)
+  --circuit FILE switched-capacitor circuit and its estimates
+                 (default specs/reference_circuit.tcl)
+  --system FILE  result of sakit system
   --points N     samples in the FFT, a power of two (default 16384)
   --seed S       seed of the tone phase and the start states (default 1)
   --level DBFS   input level of one loop run (default -1.5)
@@ -158,10 +167,17 @@ proc sakit::dispatch {root argv} {
         system {
             set settings [sakit::options $args [dict create \
                 spec [file join $root specs reference.tcl] \
+                circuit [file join $root specs reference_circuit.tcl] \
                 points 16384 \
                 seed 1 \
                 out build]]
             sakit::system::run $settings
+        }
+        loads {
+            set settings [sakit::options $args [dict create \
+                system [file join build system reference.tcl] \
+                out build]]
+            sakit::loads::run $settings
         }
         loop {
             set settings [sakit::options $args [dict create \

@@ -13,6 +13,12 @@ namespace eval sakit::spec {
         thermal_snr_db     {real 0 200}
         thermal_level_dbfs {real -60 0}
         thermal_temp_c     {real -55 150}
+        scale_swing_vpp    {real 0.01 5.0}
+        scale_step_vpp     {real 0.01 5.0}
+        settle_ns          {real 0.01 1000}
+        settle_error       {real 1e-6 0.1}
+        dc_gain_db         {real 0 200}
+        sqnr_loss_db       {real 0.01 20}
     }
 }
 

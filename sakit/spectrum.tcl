@@ -32,7 +32,7 @@ proc sakit::spectrum::band {points osr} {
 
 # Signal is the tone's main lobe, bins tone-1 to tone+1. Noise is every
 # other bin from DC to the band edge.
-proc sakit::spectrum::sqnr {power band tone} {
+proc sakit::spectrum::parts {power band tone} {
     if {![string is entier -strict $tone] || $tone < 2 || $tone + 1 > $band} {
         sakit::fail "tone = $tone: must lie on bins 2 to [expr {$band - 1}] of the band"
     }
@@ -51,5 +51,10 @@ proc sakit::spectrum::sqnr {power band tone} {
     if {$signal <= 0.0 || $noise <= 0.0} {
         sakit::fail "spectrum = signal $signal, noise $noise: no SQNR can be taken"
     }
+    return [list $signal $noise]
+}
+
+proc sakit::spectrum::sqnr {power band tone} {
+    lassign [sakit::spectrum::parts $power $band $tone] signal noise
     return [expr {10.0 * log10($signal / $noise)}]
 }

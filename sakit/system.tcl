@@ -76,18 +76,24 @@ proc sakit::system::stimulus {spec osr level points seed} {
         quantizer [list sakit::loop::quantize $levels $fullscale]]
 }
 
-proc sakit::system::simulate {spec coefficients osr level points seed} {
+proc sakit::system::simulate {spec coefficients osr level points seed {updates {}}} {
     variable warmup
     set stimulus [sakit::system::stimulus $spec $osr $level $points $seed]
     set band [dict get $stimulus band]
     set tone [dict get $stimulus tone]
     set result [sakit::loop::run $coefficients [dict get $stimulus inputs] \
-        [dict get $stimulus quantizer] {} [dict get $stimulus states]]
+        [dict get $stimulus quantizer] $updates [dict get $stimulus states]]
     set v [lrange [dict get $result v] $warmup end]
     set codes [lrange [dict get $result code] $warmup end]
     set power [sakit::spectrum::power $v]
-    set sqnr [sakit::spectrum::sqnr $power $band $tone]
-    return [dict create sqnr_db $sqnr tone $tone band $band codes $codes power $power]
+    lassign [sakit::spectrum::parts $power $band $tone] signal noise
+    return [dict create sqnr_db [expr {10.0 * log10($signal / $noise)}] signal $signal noise $noise \
+        tone $tone band $band codes $codes power $power]
+}
+
+proc sakit::system::parts {spec coefficients osr level points seed updates} {
+    set run [sakit::system::simulate $spec $coefficients $osr $level $points $seed $updates]
+    return [list [dict get $run signal] [dict get $run noise]]
 }
 
 proc sakit::system::levels {} {
@@ -129,6 +135,9 @@ proc sakit::system::run {settings} {
     sakit::system::settings $settings
     set specpath [dict get $settings spec]
     set spec [sakit::spec::read $specpath]
+    set circuitpath [dict get $settings circuit]
+    set circuit [sakit::circuit::read $circuitpath [dict get $spec order]]
+    sakit::circuit::window $spec $circuit
     set name [file rootname [file tail $specpath]]
     set points [dict get $settings points]
     set seed [dict get $settings seed]
@@ -146,23 +155,54 @@ proc sakit::system::run {settings} {
     set own [sakit::system::sweep $spec $coefficients $osr $points $seed]
     set prototype [sakit::system::sweep $spec $coefficients [dict get $thesis osr] $points $seed]
 
+    # Scaling and unit counts at the level of peak SQNR
+    set level [dict get $own peak_level_dbfs]
+    set scaling [sakit::scaling::run $spec $coefficients $level $points $seed]
+    set quantized [sakit::scaling::quantize $spec $circuit [dict get $scaling coefficients]]
+    set exact [dict get $quantized coefficients]
+    set again [sakit::system::sweep $spec $exact $osr $points $seed]
+    dict set quantized sweep $again
+    dict set quantized loss_db [format %.2f [expr {[dict get $own peak_db] - [dict get $again peak_db]}]]
+
+    # Capacitors, configurations and requirements
+    set sized [sakit::ktc::size $spec $circuit [dict get $quantized counts] $exact]
+    set capacitors [dict get $sized capacitors]
+    set table [dict get $sized table]
+    set context [dict create spec $spec coefficients $exact order $order osr $osr \
+        level [dict get $again peak_level_dbfs] points $points allowed_db [dict get $spec sqnr_loss_db]]
+    dict set context ideal_db [sakit::requirements::pooled $context {}]
+    set requirements [sakit::requirements::all $context $circuit $capacitors $table]
+    set search [dict create seeds $::sakit::requirements::seeds points $points \
+        level_dbfs [dict get $context level] ideal_db [dict get $context ideal_db] \
+        allowed_loss_db [dict get $spec sqnr_loss_db] steps $::sakit::integrator::steps]
+
     set result [dict create \
         spec $spec \
+        circuit $circuit \
         bound [dict create sqnr_db [format %.2f $bound] least_bits_for_thermal_target $least] \
         coefficients $coefficients \
         ntf_error $error \
         sweep $own \
         prototype $prototype \
-        thesis $thesis]
+        thesis $thesis \
+        scaling $scaling \
+        quantized $quantized \
+        units [dict get $sized units] \
+        ktc [dict get $sized noise] \
+        capacitors $capacitors \
+        table $table \
+        search $search \
+        requirements $requirements \
+        c1_sweep [sakit::requirements::c1_sweep $spec $circuit $capacitors]]
     set report [sakit::system::report $name $specpath $result]
 
     # write into a scratch folder and move, so a failure leaves build/ as it was
     set out [dict get $settings out]
     set scratch [sakit::layout::scratch [file join $out tmp] system-$name]
     sakit::system::write [file join $scratch $name.tcl] \
-        "# Written by sakit system from $specpath; rerun it rather than edit\n[sakit::system::pretty $result]"
+        "# Written by sakit system from $specpath and $circuitpath; rerun it rather than edit\n[sakit::system::pretty $result]"
     sakit::system::write [file join $scratch $name.txt] $report
-    sakit::system::write [file join $scratch ${name}_sqnr.tsv] [sakit::system::table $own $prototype]
+    sakit::system::write [file join $scratch ${name}_sqnr.tsv] [sakit::system::table $own $prototype $again]
     file mkdir [file join $out system]
     foreach file [list $name.tcl $name.txt ${name}_sqnr.tsv] {
         file rename -force [file join $scratch $file] [file join $out system $file]
@@ -221,27 +261,48 @@ proc sakit::system::write {path text} {
     }
 }
 
-# One key a line, nested dicts indented, so results diff cleanly
+# One key a line, nested dicts indented to the depth that each section
+# needs, and lists of rows one row a line, so results diff cleanly
+namespace eval sakit::system {
+    variable depths {
+        spec 1 circuit 1 bound 1 coefficients 1 sweep 1 prototype 1 thesis 1 scaling 1
+        quantized 1 units 1 ktc 1 capacitors 2 table 2 search 1 requirements 2 c1_sweep 1
+    }
+}
+
 proc sakit::system::pretty {result} {
+    variable depths
     set lines {}
     dict for {key value} $result {
-        if {$key in {spec bound coefficients sweep prototype thesis}} {
-            lappend lines "$key \{"
-            dict for {inner item} $value {
-                lappend lines "    [list $inner $item]"
-            }
-            lappend lines "\}"
-        } else {
-            lappend lines [list $key $value]
-        }
+        set depth [expr {[dict exists $depths $key] ? [dict get $depths $key] : 0}]
+        sakit::system::emit lines $key $value $depth ""
     }
     return "[join $lines \n]\n"
 }
 
-proc sakit::system::table {own prototype} {
-    set lines [list "# level_dbfs\tsqnr_osr[dict get $own osr]_db\tsqnr_osr[dict get $prototype osr]_db"]
-    foreach level [dict get $own levels] a [dict get $own sqnr_db] b [dict get $prototype sqnr_db] {
-        lappend lines "$level\t$a\t$b"
+proc sakit::system::emit {linesname key value depth indent} {
+    upvar 1 $linesname lines
+    if {$key eq "rows"} {
+        lappend lines "$indent$key \{"
+        foreach item $value {
+            lappend lines "$indent    [list $item]"
+        }
+        lappend lines "$indent\}"
+    } elseif {$depth > 0} {
+        lappend lines "$indent$key \{"
+        dict for {inner item} $value {
+            sakit::system::emit lines $inner $item [expr {$depth - 1}] "$indent    "
+        }
+        lappend lines "$indent\}"
+    } else {
+        lappend lines "$indent[list $key $value]"
+    }
+}
+
+proc sakit::system::table {own prototype quantized} {
+    set lines [list "# level_dbfs\tsqnr_osr[dict get $own osr]_db\tsqnr_osr[dict get $prototype osr]_db\tquantized_osr[dict get $quantized osr]_db"]
+    foreach level [dict get $own levels] a [dict get $own sqnr_db] b [dict get $prototype sqnr_db] c [dict get $quantized sqnr_db] {
+        lappend lines "$level\t$a\t$b\t$c"
     }
     return "[join $lines \n]\n"
 }
@@ -293,5 +354,141 @@ proc sakit::system::report {name specpath result} {
     append text [format "  thesis prototype (section 3.3): %.0f dB at %s dBFS, so Sakit is %+.1f dB from it (not gated)\n" \
         [dict get $thesis peak_db] [dict get $thesis level_dbfs] \
         [expr {[dict get $prototype peak_db] - [dict get $thesis peak_db]}]]
+    append text "\n[sakit::system::report_design $result]"
+    return $text
+}
+
+proc sakit::system::listed {values} {
+    join [lmap value $values {format %.4g $value}] {, }
+}
+
+proc sakit::system::report_design {result} {
+    set spec [dict get $result spec]
+    set scaling [dict get $result scaling]
+    set quantized [dict get $result quantized]
+    set counts [dict get $quantized counts]
+    set units [dict get $result units]
+    set noise [dict get $result ktc]
+    set order [dict get $spec order]
+
+    set text [format "Dynamic-range scaling at %s dBFS (3-sigma swing: six standard deviations, peak to peak)\n" \
+        [dict get $scaling level_dbfs]]
+    append text [format "  %-6s %12s %8s %8s %8s %-6s %12s\n" integrator unscaled swing step factor bound scaled]
+    for {set k 0} {$k < $order} {incr k} {
+        append text [format "  %-10s %8.3f Vpp %8.3f %8s %8.4f %-6s %8.3f Vpp\n" int[expr {$k + 1}] \
+            [lindex [dict get $scaling unscaled_swing_vpp] $k] [lindex [dict get $scaling swing_factors] $k] \
+            [expr {$k == 0 ? [format %.4f [dict get $scaling step_factor]] : "-"}] \
+            [lindex [dict get $scaling factors] $k] [lindex [dict get $scaling bounds] $k] \
+            [lindex [dict get $scaling swing_vpp] $k]]
+    }
+    append text [format "  targets: %g Vpp of swing, and int1's full-scale step c1 x %g V held to %g Vpp\n" \
+        [dict get $scaling swing_target_vpp] [dict get $spec full_scale_v] [dict get $scaling step_limit_vpp]]
+    append text "  the scaled loop gives [expr {[dict get $scaling same_codes] ? {the same} : {different}}] codes as the unscaled one\n"
+    foreach key {a b c} {
+        append text "  scaled $key = [sakit::system::listed [dict get $scaling coefficients $key]]\n"
+    }
+
+    append text "\nUnit capacitors (an exact half rounds to the smaller coefficient)\n"
+    dict for {bank unit} $units {
+        append text [format "  %-6s %5.2f um square, %6.2f fF: " $bank [dict get $unit side_um] [expr {[dict get $unit farads] * 1e15}]]
+        set own [dict get $counts $bank]
+        if {$bank eq "adder"} {
+            set parts {}
+            dict for {key value} $own {
+                if {$key ne "feedback"} {
+                    lappend parts "$key $value"
+                }
+            }
+            append text "[join $parts {, }] over [dict get $own feedback]\n"
+        } elseif {$bank eq "int1"} {
+            append text "Cs [dict get $own cs], DAC [dict get $own dac] x 1, Ci [dict get $own ci], g [dict get $own g]\n"
+        } else {
+            append text "Cs [dict get $own cs], Ci [dict get $own ci], b [dict get $own b]\n"
+        }
+    }
+    foreach key {a b c} {
+        append text "  quantized $key = [sakit::system::listed [dict get $quantized coefficients $key]]\n"
+    }
+    append text [format "  peak SQNR at OSR %d: %.1f dB quantized against %.1f dB, a loss of %.2f dB\n" \
+        [dict get $spec osr] [dict get $quantized sweep peak_db] [dict get $result sweep peak_db] [dict get $quantized loss_db]]
+
+    set own [dict get $result capacitors int1]
+    append text [format "\nkT/C of int1 at %g C, input-referred in band, signal %.4g V^2 at %g dBFS\n" \
+        [dict get $spec thermal_temp_c] [dict get $noise signal_v2] [dict get $spec thermal_level_dbfs]]
+    append text [format "  Cs %.4g pF, DAC unit %.4g fF (%d units), Ci %.4g pF\n" \
+        [expr {[dict get $own cs farads] * 1e12}] [expr {[dict get $units int1 farads] * 1e15}] \
+        [dict get $counts int1 dac] [expr {[dict get $own ci farads] * 1e12}]]
+    foreach {key label} {sampling_v2 "input sampling switches" dac_v2 "DAC switches" ota_v2 "OTA in phase 2" total_v2 total} {
+        set value [dict get $noise $key]
+        append text [format "  %-24s %.4g V^2 (%.2f dB)\n" $label $value [expr {10.0 * log10([dict get $noise signal_v2] / $value)}]]
+    }
+    append text [format "  OTA term at beta %.4f and C_L %.4g pF of phase 2 (gamma and alpha are estimates)\n" \
+        [dict get $noise beta] [expr {[dict get $noise cl_f] * 1e12}]]
+    append text [format "  SNR %.2f dB against the target of %g dB\n" [dict get $noise snr_db] [dict get $noise target_db]]
+    if {[dict exists $noise next_v2]} {
+        append text [format "  int2's sampling branch, referred: %.3g V^2 (%.1f%% of the switch noise)\n" \
+            [dict get $noise next_v2] [expr {100.0 * [dict get $noise next_v2] / ([dict get $noise sampling_v2] + [dict get $noise dac_v2])}]]
+    }
+
+    dict for {name table} [dict get $result table] {
+        append text "\nConfigurations of $name (beta = Cf / (Cf + Cin), C_L = Cout + Cf (1 - beta))\n"
+        append text [format "  %-8s %-9s %6s %8s %10s %13s\n" configuration role corner beta "C_L pF" "C_L/beta pF"]
+        foreach row [dict get $table rows] {
+            append text [format "  %-13s %-9s %6.1f %8.4f %10.4f %13.4f\n" [dict get $row configuration] \
+                [dict get $row role] [dict get $row corner] [dict get $row beta] \
+                [expr {[dict get $row cl_f] * 1e12}] [expr {[dict get $row cl_over_beta_f] * 1e12}]]
+        }
+        set least [dict get $table cl_min]
+        set most [dict get $table cl_over_beta_max]
+        append text [format "  C_L,min %.4g pF in %s at %s, beta %.4f\n" [expr {[dict get $least cl_f] * 1e12}] \
+            [dict get $least configuration] [dict get $least corner] [dict get $least beta]]
+        append text [format "  largest C_L/beta %.4g pF in %s at %s, beta %.4f, C_L %.4g pF\n" \
+            [expr {[dict get $most cl_over_beta_f] * 1e12}] [dict get $most configuration] [dict get $most corner] \
+            [dict get $most beta] [expr {[dict get $most cl_f] * 1e12}]]
+        set capacitors {}
+        set estimates {}
+        dict for {capacitor entry} [dict get $result capacitors $name] {
+            lappend capacitors [format "%s %.4g fF" $capacitor [expr {[dict get $entry farads] * 1e15}]]
+            if {[dict get $entry estimate]} {
+                lappend estimates $capacitor
+            }
+        }
+        append text "  capacitors: [join $capacitors {, }]\n"
+        append text "  estimates until sizing: [join $estimates {, }]\n"
+    }
+
+    set search [dict get $result search]
+    append text [format "\nRequirements (searches pool seeds %s at %s dBFS, %g dB of SQNR allowed, ideal %.2f dB)\n" \
+        [join [dict get $search seeds] {, }] [dict get $search level_dbfs] [dict get $search allowed_loss_db] [dict get $search ideal_db]]
+    dict for {name entry} [dict get $result requirements] {
+        set gain [dict get $entry gain]
+        set loop [dict get $entry loop]
+        append text [format "  %s gain: %.1f dB (eq. 3.21, %d steps), beside the specification's %g dB\n" $name \
+            [dict get $gain db] [dict get $gain steps] [dict get $entry spec_gain_db]]
+        append text [format "  %s loop settling: tau %.4g ns, gm %.4g mS (eq. 3.19 over %g ns, %d steps)\n" $name \
+            [expr {[dict get $loop tau_s] * 1e9}] [expr {[dict get $loop gm_s] * 1e3}] \
+            [expr {[dict get $loop window_s] * 1e9}] [dict get $loop steps]]
+        if {[dict exists $entry row]} {
+            set row [dict get $entry row]
+            append text [format "  %s settling row: step %.4g V to %g within %g ns with a switch tau of %.3g ns: tau %.4g ns, gm %.4g mS (%d steps)\n" \
+                $name [dict get $row step_v] [dict get $row error] [expr {[dict get $row window_s] * 1e9}] \
+                [expr {[dict get $row switch_tau_s] * 1e9}] [expr {[dict get $row tau_s] * 1e9}] \
+                [expr {[dict get $row gm_s] * 1e3}] [dict get $row steps]]
+        }
+        append text [format "  %s governed by the %s: gm %.4g mS through C_L/beta %.4g pF, slew %.4g V/us, tail %.4g mA at gm/ID %g\n" \
+            $name [expr {[dict get $entry governs] eq "row" ? "settling row" : "loop"}] [expr {[dict get $entry gm_s] * 1e3}] \
+            [expr {[dict get $entry cl_over_beta_f] * 1e12}] [expr {[dict get $entry slew_v_per_s] * 1e-6}] \
+            [expr {[dict get $entry tail_a] * 1e3}] [dict get $entry gm_id]]
+    }
+
+    set sweep [dict get $result c1_sweep]
+    append text [format "\nSettling of the full-scale step against c1, at the budget's gm %.4g mS (tail %.4g mA)\n" \
+        [expr {[dict get $sweep gm_s] * 1e3}] [expr {[dict get $sweep tail_a] * 1e3}]]
+    append text [format "  %4s %8s %8s %13s %8s %10s\n" c1 "Ci pF" beta "C_L/beta pF" "step V" "settle ns"]
+    foreach row [dict get $sweep rows] {
+        append text [format "  %4.1f %8.4f %8.4f %13.4f %8.3f %10.3f\n" [dict get $row c1] [expr {[dict get $row ci_f] * 1e12}] \
+            [dict get $row beta] [expr {[dict get $row cl_over_beta_f] * 1e12}] [dict get $row step_v] \
+            [expr {[dict get $row t_settle_s] * 1e9}]]
+    }
     return $text
 }

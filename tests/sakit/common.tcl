@@ -52,7 +52,7 @@ proc variant {path keys value prefix} {
     close $channel
     set kept {}
     foreach line [split $text \n] {
-        if {![string match "#*" $line]} {
+        if {![string match "#*" [string trimleft $line]]} {
             lappend kept $line
         }
     }
@@ -71,6 +71,10 @@ proc sizes_with {cell key value} {
 
 proc spec_with {key value} {
     variant [file join $::root specs reference.tcl] [list $key] $value spec
+}
+
+proc circuit_with {section key value} {
+    variant [file join $::root specs reference_circuit.tcl] [list $section $key] $value circuit
 }
 
 # Exit code, line count and output of a sakit run that should fail

@@ -99,6 +99,23 @@ test spec-15 {the specification is never evaluated} -body {
     file exists $marker
 } -result 0
 
+test spec-16 {the requirement keys refuse values past their ranges and take the edges} -body {
+    set results {}
+    foreach {key bad expected} {
+        settle_error 0.11 {settle_error = 0.11: out of range 1e-6 to 0.1}
+        settle_ns 0 {settle_ns = 0: out of range 0.01 to 1000}
+        scale_step_vpp 0.005 {scale_step_vpp = 0.005: out of range 0.01 to 5.0}
+        scale_swing_vpp x {scale_swing_vpp = x: not a number of kind real}
+        sqnr_loss_db 0.001 {sqnr_loss_db = 0.001: out of range 0.01 to 20}
+        dc_gain_db -1 {dc_gain_db = -1: out of range 0 to 200}
+    } {
+        lassign [spec_error [spec_with $key $bad]] code lines output
+        lappend results [list $code $lines [string match "sakit: $expected" $output]]
+    }
+    set edge [sakit::spec::read [spec_with settle_error 0.1]]
+    list [lsort -unique $results] [dict get $edge settle_error]
+} -result {{{1 1 1}} 0.1}
+
 test untouched-2 {a bad specification leaves earlier results in place} -body {
     set path [spec_with bits 0]
     set out [makeDirectory out_system_kept]

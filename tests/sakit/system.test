@@ -99,15 +99,124 @@ test loop-codes-2 {codes that cannot be written fail with one line} -body {
     list $code $lines [string match "*file = *codes.txt: cannot be written*" $output]
 } -result {1 1 1}
 
+# One short run serves the tests of the result below
+set out [makeDirectory system_short]
+lassign [run_sakit system --points 2048 --seed 3 --out $out] code output
+set result [sakit::loads::read [file join $out system reference.tcl]]
+lassign [run_sakit loads --system [file join $out system reference.tcl] --out $out] loadscode loadsoutput
+
 test system-1 {a short sweep writes the result, the report and the table} -body {
-    set out [makeDirectory system_short]
-    lassign [run_sakit system --points 2048 --seed 3 --out $out] code output
-    set result [readfile [file join $out system reference.tcl]]
     set rows [lsearch -all -inline -regexp [split [readfile [file join $out system reference_sqnr.tsv]] \n] {^-?[0-9]}]
     list $code [dict get $result sweep points] [dict get $result sweep seed] [dict get $result prototype osr] \
-        [dict get $result coefficients a] [llength $rows] \
+        [dict get $result coefficients a] [llength $rows] [llength [split [lindex $rows 0] \t]] \
         [string match "*thesis prototype (section 3.3): 112 dB at -1.5 dBFS*not gated*" $output] \
         [file exists [file join $out tmp]] [glob -nocomplain -directory [file join $out tmp] *]
-} -result {0 2048 3 96 {1.0 1.0} 41 1 1 {}}
+} -result {0 2048 3 96 {1.0 1.0} 41 4 1 1 {}}
+
+test system-2 {the result and the report hold every part of the system layer} -body {
+    set parts {}
+    foreach heading {{Dynamic-range scaling} {Unit capacitors} {kT/C of int1} {Configurations of int1}
+        {Configurations of int2} Requirements {Settling of the full-scale step against c1}} {
+        lappend parts [string match "*\n$heading*" $output]
+    }
+    list [dict keys $result] $parts
+} -result {{spec circuit bound coefficients ntf_error sweep prototype thesis scaling quantized units ktc capacitors table search requirements c1_sweep} {1 1 1 1 1 1 1}}
+
+test system-3 {scaling keeps the codes, and the step bound sets int1 while int2 lands on 0.8 Vpp} -body {
+    set scaling [dict get $result scaling]
+    list [dict get $scaling same_codes] [dict get $scaling bounds] \
+        [expr {abs([lindex [dict get $scaling swing_vpp] 1] / 0.8 - 1.0) < 0.02}] \
+        [string match "*int1 * step *int2 * swing *same codes*" $output]
+} -result {1 {step swing} 1 1}
+
+test system-4 {the quantized loop's SQNR and its loss are printed} -body {
+    set quantized [dict get $result quantized]
+    list [dict get $quantized counts int1] \
+        [expr {[dict get $quantized loss_db] == [format %.2f [expr {[dict get $result sweep peak_db] - [dict get $quantized sweep peak_db]}]]}] \
+        [regexp {peak SQNR at OSR 32: [0-9.]+ dB quantized against [0-9.]+ dB, a loss of -?[0-9.]+ dB} $output]
+} -result {{cs 15 dac 15 ci 23 g 0} 1 1}
+
+test system-5 {the settling row governs int1, its tau settles the step in 10 ns, and gm is C_L/beta over tau} -body {
+    set own [dict get $result requirements int1]
+    set row [dict get $own row]
+    list [dict get $own governs] [expr {abs([dict get $row t_settle_s] / 10e-9 - 1.0) < 1e-5}] \
+        [expr {abs([dict get $own gm_s] * [dict get $row tau_s] / [dict get $result table int1 cl_over_beta_max cl_over_beta_f] - 1.0) < 1e-12}] \
+        [expr {[dict get $own gain steps] <= 40}] [dict exists $result requirements int2 row] \
+        [regexp {int1 gain: [0-9.]+ dB .*beside the specification's 65 dB} $output]
+} -result {row 1 1 1 0 1}
+
+test system-6 {the c1 sweep runs from 0.4 to 1.3 and its settling grows with c1} -body {
+    set rows [dict get $result c1_sweep rows]
+    set times [lmap row $rows {dict get $row t_settle_s}]
+    list [lmap row $rows {dict get $row c1}] [expr {[lsort -real $times] eq $times}]
+} -result {{0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3} 1}
+
+# Capacitance that an AC source at OUTP sees in a set of the loads file, by
+# ngspice with the kit's cap_cmim model at typical
+proc loads_capacitance {loads subckt ports} {
+    set folder [makeDirectory loads_ac_$subckt]
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    set deck [makeFile [string map [list @LOADS@ $loads @SUBCKT@ $subckt @PORTS@ $ports] {capacitance of a set of loads
+.lib cornerCAP.lib cap_typ
+.include @LOADS@
+X1 @PORTS@ @SUBCKT@
+V1 OUTP 0 dc 0 ac 1
+R1 INN 0 1e12
+R2 INP 0 1e12
+.control
+ac lin 1 1meg 1meg
+let load = -imag(i(V1)) / (2 * pi * 1e6)
+print load
+.endc
+.end
+}] loads.sp $folder]
+    set output [exec -ignorestderr env PDK=ihp-sg13g2 sh -c {cd "$1" && ngspice -b loads.sp 2>&1} sh $folder]
+    if {![regexp -line {^load\s*=\s*(\S+)} $output -> farads]} {
+        error "ngspice printed no capacitance"
+    }
+    return $farads
+}
+
+# The same from the capacitor list: output capacitors, and Ci in series
+# with the summing node's capacitors, of the given sets
+proc listed_capacitance {capacitors configuration sets} {
+    set output 0.0
+    set input 0.0
+    set feedback 0.0
+    dict for {name entry} $capacitors {
+        if {$configuration ni [dict get $entry phases] || [dict get $entry set] ni $sets} {
+            continue
+        }
+        set value [dict get $entry farads]
+        switch -- [dict get $entry node] {
+            output {set output [expr {$output + $value}]}
+            input {set input [expr {$input + $value}]}
+            feedback {set feedback [expr {$feedback + $value}]}
+        }
+    }
+    if {$feedback > 0} {
+        set output [expr {$output + $feedback * $input / ($feedback + $input)}]
+    }
+    return $output
+}
+
+test loads-ac-1 {ngspice reads the lightest OTA set and the heaviest int1 set as the table lists them} -body {
+    set loads [file join $out size int1_loads.spice]
+    set capacitors [dict get $result capacitors int1]
+    set lightest [dict get $result table int1 cl_min configuration]
+    set heaviest [dict get $result table int1 cl_over_beta_max configuration]
+    set ota [loads_capacitance $loads int1_ota_loads_lightest "OUTP 0 INP INN 0"]
+    set outside [loads_capacitance $loads int1_loads_heaviest "OUTP 0 0"]
+    list $loadscode $lightest $heaviest \
+        [expr {abs($ota / [listed_capacitance $capacitors $lightest {around outside}] - 1.0) < 2e-3}] \
+        [expr {abs($outside / [listed_capacitance $capacitors $heaviest outside] - 1.0) < 2e-3}]
+} -result {0 gap1 phase2 1 1}
+
+test system-7 {a settling row that no tau can meet stops the run in one line and keeps the earlier result} -body {
+    set before [readfile [file join $out system reference.tcl]]
+    lassign [failing system --points 2048 --circuit [circuit_with int1 summing_switch_ohm 1e4] --out $out] code lines message
+    list $code $lines [string match "sakit: search = settling row: no tau settles a step of 0.3913 V within 10 ns with a switch time constant of * ns" $message] \
+        [expr {[readfile [file join $out system reference.tcl]] eq $before}]
+} -result {1 1 1 1}
 
 cleanupTests

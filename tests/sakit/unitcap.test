@@ -39,4 +39,11 @@ test unitcap-2 {the unit follows the capacitor corners at 0.9 and 1.1 times} -bo
     list [format %.2f [expr {$low / $typical}]] [format %.2f [expr {$high / $typical}]]
 } -result {0.90 1.10}
 
+test unitcap-3 {Sakit's cap_cmim formula agrees with the kit's model at the sides it picks} -body {
+    lmap side {2.0 6.1} {
+        set simulated [unit_capacitance $side $side cap_typ]
+        expr {abs([sakit::kit::mim $side $side] * 1e15 / $simulated - 1.0) < 1e-3}
+    }
+} -result {1 1}
+
 cleanupTests
