@@ -12,9 +12,10 @@ Sakit architecture, in its sections System layer, Transistor layer and
 Verification. Equation numbers refer to Yamamoto, A Multi-bit Delta-Sigma
 Modulator with a Passband Tunable from DC to Half the Sampling Frequency.
 
-None of the tests or runs in the last column exists yet. Each one is held by
-the row of the pending list (``signoff/pending``) that is named beside it, and
-CI prints those rows until they are built. The table as a whole, with the runs
+The system layer's tests, the independent numpy check and the load_minmax_swap
+faults are built and run in ``make test``. Every other test or run in the last
+column is held by the row of the pending list (``signoff/pending``) that is
+named beside it, and CI prints those rows until they are built. The table as a whole, with the runs
 that cover it, is held by ``sakit:review:design_review_table``.
 
 .. list-table::
@@ -37,9 +38,11 @@ that cover it, is held by ``sakit:review:design_review_table``.
        (c1 × 0.6 V to 0.1% in 10 ns at ss_hot, switch RC included) through
        eq. 3.19 (section 3.10). The stricter result is used, and Sakit prints
        which one governs.
-     - A test that the sized gm settles the row's step through eq. 3.19,
-       and the settle bench at every corner. Neither exists yet. They are
-       pending as ``sakit:system:slew_settling`` and
+     - The system layer solves eq. 3.19 for the row's step and names the
+       stricter requirement (tests time-1, row-search-1 and system-5). In
+       the system-layer run the row needs 6.60 mS and the loop 2.07 mS. A
+       test that the sized gm settles the step and the settle bench at
+       every corner are pending as ``sakit:sizing:int1`` and
        ``int1:spec:settling*``.
    * - R2
      - At 1.08 V, an output common mode fixed at 0.6 V with folding nodes
@@ -102,9 +105,10 @@ that cover it, is held by ``sakit:review:design_review_table``.
        iterated until gm moves by less than 1%, for at most 10 rounds. The
        independent check reads both the table and the loads file, and the
        swap fault is planted once in each.
-     - The independent numpy check and its two swap faults. Neither exists
-       yet. They are pending as ``sakit:proof:independent_numpy`` and
-       ``sakit:fault:load_minmax_swap``.
+     - The independent numpy check reads both the table and the loads file,
+       and signoff catches the two swap faults (load_minmax_swap_table and
+       load_minmax_swap_loads). The table recomputed from the sized devices
+       is pending as ``sakit:proof:independent_numpy``.
    * - R6
      - No corner put a slow PMOS at -40 °C, where the input pair and the
        PMOS pair of the NMOS booster need the most gate voltage. Their \|VGS\|
@@ -138,10 +142,9 @@ that cover it, is held by ``sakit:review:design_review_table``.
      - Medium
      - The OTA noise is added in the kT/C step (section 3.9). The target is
        78 dB at 27 °C for the switches and the OTA together.
-     - A test of the noise sum against a hand calculation, and the noise
-       bench. Neither exists yet. The test is pending as
-       ``sakit:system:ktc``. The noise bench measures a stretch row, which
-       gates nothing, so no pending row holds it.
+     - Tests ktc-1 and ktc-2 hold the noise sum against a hand calculation,
+       and a factor of 2 in any term fails them. The noise bench measures a
+       stretch row, which gates nothing, so no pending row holds it.
    * - R9
      - The gain and loop benches closed only the common-mode loop. At 85 dB,
        26 µV of offset or 50 mΩ of extracted ground resistance drives an
@@ -207,10 +210,10 @@ them here, and each stays on the pending list under the row named beside it.
        a set of what lies outside int1_ota (Ci, the CMFB capacitors, the
        integrator wiring and the external loads) as cap_cmim devices that
        follow the capacitor corner, and the loop bench adds only that set.
-     - The loop bench at ff_cold on the extracted OTA, and a test that the
-       OTA's set in the loads file holds no compensation capacitor. They are
-       held by ``int1:spec:phase_margin*`` and ``sakit:system:cl_beta``
-       (the split of the output load into its three sets).
+     - Tests loads-3 and loads-4 and the independent numpy check show that
+       the OTA's set in the loads file holds no compensation capacitor. The
+       loop bench at ff_cold on the extracted OTA is held by
+       ``int1:spec:phase_margin*``.
    * - R12
      - The supply bench averaged VDD alone, although int1 also draws DVDD
        for its switch drives. At 1.97 mA on VDD, 1 pF of drive capacitance
@@ -314,9 +317,10 @@ or bench that these cases need exists yet.
      - The gaps are a configuration of the C_L table that holds only the
        capacitors that stay connected. C_L,min comes from it, and the
        compensation is sized and the loop bench is run there.
-     - The loop bench at ff_cold in the gap configuration, and a test that
-       C_L,min comes from the gap rows. They are pending as
-       ``int1:spec:phase_margin*`` and ``sakit:system:cl_beta``.
+     - Test table-1 shows that C_L,min comes from a gap row when the gap
+       carries less than hold (gap1 at 0.9× in the system-layer run). The
+       loop bench at ff_cold in the gap configuration is pending as
+       ``int1:spec:phase_margin*``.
 
 R15 also changed where VCM sits. The kit's model keeps the saturation voltage
 near 0.13 V in weak inversion at ss and 85 °C, so the plan counts an
@@ -328,6 +332,121 @@ boosters, which read 1.18 to 1.26 Vpp by the swing row's own criterion with
 the common mode 20 mV off, at widths of 400 µm (NMOS) and 600 µm (PMOS). We
 have not rerun it. Swing is then traded against settling and phase margin
 through the device widths.
+
+Transistor-level trial
+----------------------
+
+A trial OTA and integrator of this plan were simulated in ngspice outside the
+project, and readers with no part in the plan went through the changed plan
+twice more (R18 to R31 of the architecture's own review). We enter here the
+findings that touch the system layer, which is built now. The others belong to
+the device tables, the sizing and the integrator, and are entered when those
+are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 31 7 29 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - PSP reports only the intrinsic gate and drain charge at the operating
+       point. A 10/0.13 µm PMOS reads 3.4 fF of ``cgg`` against 13.3 fF in
+       an AC analysis, so an input capacitance taken from the operating
+       point puts β, C_L/β and the gm that settling needs several times
+       wrong. The trial's pair carried about 1.6 pF a side, which gives β
+       near 0.27 in phase 2 and 0.43 in the gaps.
+     - High
+     - The configuration table takes the OTA's input capacitance from the
+       trial's AC figure (1.6 pF a side) as a named estimate until the
+       device tables, built from AC analysis, and the sizing replace it.
+     - The system-layer run gives β 0.277 in phase 2 and 0.435 in the gaps
+       at 1.0×. The AC tables and the sizing are pending as
+       ``sakit:devices:gmid_tables`` and ``sakit:sizing:int1``.
+   * - R21
+     - The budget counted 0.2 pF of device capacitance on each output,
+       against about 0.77 pF for 1,000 µm of cascode drain in AC analysis,
+       so the phase-2 C_L/β and the gm that it sets came out low.
+     - Medium
+     - The table counts the output stack's own capacitance (1.0 pF a side,
+       the middle of the trial's 0.8 to 1.2 pF) in every configuration
+       before gm is derived.
+     - Tests row-1 and row-2 (fixed capacitors counted at every corner),
+       and the prediction against the settle bench, pending as
+       ``sakit:proof:predictions`` and ``int1:spec:settling*``.
+   * - R24
+     - Switches sized at ss_hot fail at ss_cold, where a 2 µm CMOS gate to
+       VCM has 71 kΩ instead of 10.7 kΩ, and the code-15 step settles in
+       11.5 ns.
+     - High
+     - The settling row's requirement carries a budget for each switch on
+       the DAC path (2 kΩ for each unit's reference switch and 150 Ω for
+       the summing-node switch), which the switch sizing must meet at the
+       corner where each switch is weakest.
+     - The switch sizing test and the step and settle benches at ss_cold,
+       pending as ``sakit:sizing:int1`` and ``int1:spec:settling*``.
+   * - R30
+     - The OTA bench with ideal loads ranked two OTAs the wrong way round
+       (7.87 ns against 8.57 ns at ss_hot), while inside the integrator
+       they settled in 10.85 ns and 6.69 ns.
+     - High
+     - The settling requirement includes the integrator's own loads (the
+       whole table) and the switch pole, which adds τ ln(τ / (τ - τ_sw)) to
+       the eq. 3.19 settling time.
+     - Tests time-1, switch-1 and row-search-1, the independent numpy
+       check, and the int1 settle bench, pending as
+       ``int1:spec:settling*``.
+
+System layer
+------------
+
+Building the system layer turned up two more faults of the plan, each shown
+by the table that the layer now computes. Neither was simulated at transistor
+level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 31 7 29 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R32
+     - The configuration table, as the architecture's, takes Cs and the DAC
+       units off the summing node in hold and in the gaps. The drawn
+       int1_caparray ties the top plates of Cs, the DAC units and Ci to one
+       net, TOP, the OTA's input. With Cs fixed on the summing node, its
+       bottom plate moving from the input to VCM puts Cs·VIN into Ci in
+       phase 1 and takes it out again in phase 2, so the input is never
+       integrated, and the DAC units returning to VCM in phase 1 undo their
+       own phase-2 charge the same way. The gaps would also keep 1.7 pF on
+       the summing node, where β falls from 0.435 to 0.277.
+     - High
+     - The array must bring out the top plates of Cs and the DAC units on a
+       net of their own, switched to VCMI in phase 1 and to the summing node
+       in phase 2, apart from Ci's top plate on the summing node. The table
+       keeps the architecture's connections. The array is redrawn with int1.
+     - The step bench and LVS of int1, pending as ``int1:spec:settling*``
+       and ``sakit:layout:int1``.
+   * - R33
+     - The architecture puts the phase-2 C_L/β near 4.5 pF, which keeps the
+       β of 0.35 to 0.45 from before R18. With the trial's input
+       capacitance the table gives β 0.287 and C_L 2.60 pF in phase 2 at
+       1.1×, so C_L/β is 9.06 pF, and the budget's 5.4 mS (gm/ID 17 on a
+       0.64 mA tail) settles the row's step in 12.1 ns by eq. 3.19 with the
+       switch pole.
+     - Medium
+     - gm comes from the table: the settling row needs 6.60 mS at the
+       largest C_L/β, a tail of 0.60 mA at gm/ID 22, inside the budget's
+       0.64 mA.
+     - The requirement in ``build/system/reference.tcl``, the independent
+       numpy check, and the settle bench, pending as
+       ``int1:spec:settling*``.
 
 Any later change to the architecture goes through the same review, and its
 findings are added to this table.

@@ -1,7 +1,5 @@
 namespace eval sakit::integrator {
     variable steps 40
-    variable nodes {feedback input output}
-    variable sets {ota around outside}
 }
 
 # Capacitor lists

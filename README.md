@@ -2,7 +2,7 @@
 
 Sakit is a sizing tool in Tcl for discrete-time delta-sigma front ends on IHP SG13G2 at 1.2 V. It follows the method of Yamamoto's thesis (A Multi-bit Delta-Sigma Modulator with a Passband Tunable from DC to Half the Sampling Frequency, chapters 3 and 4): the modulator specification gives the integrator requirements, and those give the transistors. The reference design is the first integrator of a second-order CRFF modulator with a 4-bit quantizer, clocked at 40 MHz with an OSR of 32.
 
-Today Sakit covers the first part of the system layer and the first two drawn cells. `sakit system` reads the modulator specification (`specs/reference.tcl`), evaluates the SQNR bound of the thesis's eqs. 3.1 and 3.2, solves the CRFF coefficients for the target NTF and simulates the loop behaviourally to give the peak SQNR against input level (see `doc/system.md`). The two cells of the integrator are drawn from a sizes dict and taken through sign-off.
+Today Sakit covers the system layer (Release 1) and the first two drawn cells. `sakit system` reads the modulator specification (`specs/reference.tcl`) and the switched-capacitor circuit around the integrators (`specs/reference_circuit.tcl`). It evaluates the SQNR bound of the thesis's eqs. 3.1 and 3.2, solves the CRFF coefficients for the target NTF and simulates the loop behaviourally to give the peak SQNR against input level. It then scales and quantizes the coefficients, sizes the first integrator's capacitors from kT/C, and derives each integrator's C_L/β in every configuration, its gain requirement and its slew-and-settling requirement (see `doc/system.md`). `sakit loads` turns the capacitors into the loads that the benches add. The two cells of the integrator are drawn from a sizes dict and taken through sign-off.
 
 | cell | what it is | first-cut sizes |
 |---|---|---|
@@ -18,7 +18,7 @@ The sizes are a first cut from the architecture's budget, kept in `tests/cases/i
     make bench    # time one 65536-sample loop run and its FFT
     make doc      # plots of doc/system.md from the sweep (needs gnuplot)
 
-`make` runs `bin/sakit system`, which writes `build/system/reference.tcl` (the result that later steps read), a text report and the SQNR table. It also runs `bin/sakit layout` (Magic with the kit's device generators writes `build/gds/CELL.gds`) and `bin/sakit netlist` (xschem netlists the schematic with the same sizes as literal values into `build/spice/CELL.spice`, which LVS reads). `bin/sakit help` lists the commands and options.
+`make` runs `bin/sakit system`, which writes `build/system/reference.tcl` (the result that later steps read), a text report and the SQNR table, and `bin/sakit loads`, which writes `build/size/int1_loads.spice`. It also runs `bin/sakit layout` (Magic with the kit's device generators writes `build/gds/CELL.gds`) and `bin/sakit netlist` (xschem netlists the schematic with the same sizes as literal values into `build/spice/CELL.spice`, which LVS reads). `bin/sakit help` lists the commands and options.
 
 ## What it needs
 
@@ -26,13 +26,13 @@ The sizes are a first cut from the architecture's budget, kept in `tests/cases/i
 |---|---|
 | Tcl 8.6 with tcltest | Sakit and its tests |
 | tcllib | FFT (`math::fourier`) and the linear solve of the coefficients |
-| numpy (in `$PYTHON_EXE`) | the independent SQNR check in `tests/independent` only |
+| numpy (in `$PYTHON_EXE`) | the independent checks in `tests/independent` only (SQNR, and the C_L/β table with eq. 3.19 and the loads file) |
 | gnuplot (Debian's gnuplot-nox) | the plots of `make doc` |
 | Magic 8.3 | layout, with the kit's Magic technology |
 | xschem 3.4 | schematics and netlists |
 | netgen | LVS, run by `signoff` |
 | KLayout with its Python module (`$PYTHON_EXE`) | the kit's DRC deck, run by `signoff`, and our layout check |
-| ngspice 45 | benches, once they exist |
+| ngspice 45 | the unit-capacitor and loads-file tests, and the benches once they exist |
 | `signoff` | the project's sign-off command |
 
 PDK_ROOT must point at the folder that holds ihp-sg13g2.
@@ -40,5 +40,7 @@ PDK_ROOT must point at the folder that holds ihp-sg13g2.
 ## Sign-off
 
 Sign-off is the `signoff` command, configured in `signoff/int1.toml`, which includes the locked limits in `signoff/int1.limits.toml`. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints. That list holds every row, cell and view of the specification that is not built or not met yet.
+
+The specification's load_minmax_swap fault is two `[[fault]]` entries, one patch planted in the configuration table and one where the loads file is written (`tests/faults/`). Each is caught by the independent numpy check (`make check-loads`).
 
 Our own layout check (`sakit/layout_check.py`) reads the GDS of either drawn cell. On int1_pair it confirms that the ntap ring is closed around every gate and the ptap ring around it, that each ring has contacts on all four sides and closed Metal1 and is on its net (BODY and VSS), that the centroids of INP and INN coincide within 10 nm, that every row ends in a dummy and that every dummy has its gate, source and drain on BODY. On int1_caparray it confirms that the centroids of Cs, the DAC group and Ci each lie within 10 nm of the array centre and that a ring of dummies on VSS closes around every active unit.
