@@ -1,8 +1,9 @@
 # Switched-capacitor circuit of the reference modulator, as the system layer sees it
-# Keys ending in _f, _ohm, gm_id, tail_a and noise_* are estimates that stand
-# until sakit size replaces them. The int1 ones come from the architecture's
-# transistor-level trial (pair 800/0.13 um, about 1.6 pF a side at its gate,
-# 0.8 to 1.2 pF of drain and overlap on each output, no compensation needed).
+# Keys ending in _f, gm_id, tail_a and noise_* are estimates that stand until
+# sakit size replaces them, and the switch resistances are budgets. The int1
+# estimates are those of a transistor-level trial of this OTA (pair
+# 800/0.13 um, about 1.6 pF a side at its gate in AC analysis, 0.8 to 1.2 pF
+# of drain and overlap on each output, no compensation needed).
 clock {
     phase1_ns 11.5
     gap1_ns 1.0

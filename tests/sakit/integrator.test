@@ -54,6 +54,17 @@ test row-4 {a configuration with no feedback capacitor fails} -body {
     list [catch {sakit::integrator::rows $list phase2} message] $message
 } -result {1 {configuration = phase1: no feedback capacitor is connected}}
 
+test capacitors-1 {a resonator capacitor, which the table does not place yet, stops Sakit by name} -body {
+    set spec [sakit::spec::read [file join $root specs reference.tcl]]
+    set circuit [sakit::circuit::read [file join $root specs reference_circuit.tcl] 2]
+    set unit {side_um 2.0 farads 6.32e-15}
+    set units [dict create int1 $unit int2 $unit adder $unit]
+    set counts {int1 {cs 15 dac 15 ci 23 g 2} int2 {cs 18 ci 2 b 0} adder {feedback 16 a1 25 a2 3 b3 16}}
+    set without [sakit::integrator::capacitors $spec $circuit [dict replace $counts int1 {cs 15 dac 15 ci 23 g 0}] $units]
+    list [catch {sakit::integrator::capacitors $spec $circuit $counts $units} message] $message \
+        [dict keys [dict get $without int1]]
+} -result {1 {g1 = 2 units: resonator capacitors are not in the configuration table yet} {ci cs dac ota_in wiring_in ota_out comp wiring_ota cmfb wiring_out cs_next feedforward}}
+
 test table-1 {C_L,min comes from a gap row when the gap carries less than hold} -body {
     set table [sakit::integrator::table [dict create int1 [small {phase1 phase2}]] {int1 {integrate phase2}}]
     set least [dict get $table int1 cl_min]
