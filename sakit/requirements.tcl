@@ -1,20 +1,32 @@
 namespace eval sakit::requirements {
-    # Searches pool these seeds, because one record's SQNR moves by about
-    # half a dB from seed to seed and the loss allowed is 1 dB
-    variable seeds {1 2 3 4}
+    # Searches pool records until they hold this many in-band bins, because
+    # one 16384-point record's SQNR moves by about half a dB from seed to
+    # seed and the loss allowed is 1 dB. Shorter records take more seeds.
+    variable bins 1024
     variable gain_range_db {0.0 160.0}
     variable gain_tolerance_db 0.1
     variable tau_range_s {1e-12 1e-6}
     variable tau_tolerance 0.01
 }
 
-# Signal and noise powers summed over the seeds, with one integrator's
-# update replaced, as an SQNR
+# Seeds 1 to N, enough for the pooled bins
+proc sakit::requirements::seeds {points osr} {
+    variable bins
+    set band [sakit::spectrum::band $points $osr]
+    set count [expr {($bins + $band - 1) / $band}]
+    set seeds {}
+    for {set seed 1} {$seed <= $count} {incr seed} {
+        lappend seeds $seed
+    }
+    return $seeds
+}
+
+# Signal and noise powers summed over the context's seeds, with one
+# integrator's update replaced, as an SQNR
 proc sakit::requirements::pooled {context updates} {
-    variable seeds
     set signal 0.0
     set noise 0.0
-    foreach seed $seeds {
+    foreach seed [dict get $context seeds] {
         lassign [sakit::system::parts [dict get $context spec] [dict get $context coefficients] \
             [dict get $context osr] [dict get $context level] [dict get $context points] $seed $updates] s n
         set signal [expr {$signal + $s}]

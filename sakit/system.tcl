@@ -169,10 +169,11 @@ proc sakit::system::run {settings} {
     set capacitors [dict get $sized capacitors]
     set table [dict get $sized table]
     set context [dict create spec $spec coefficients $exact order $order osr $osr \
-        level [dict get $again peak_level_dbfs] points $points allowed_db [dict get $spec sqnr_loss_db]]
+        level [dict get $again peak_level_dbfs] points $points allowed_db [dict get $spec sqnr_loss_db] \
+        seeds [sakit::requirements::seeds $points $osr]]
     dict set context ideal_db [sakit::requirements::pooled $context {}]
     set requirements [sakit::requirements::all $context $circuit $capacitors $table]
-    set search [dict create seeds $::sakit::requirements::seeds points $points \
+    set search [dict create seeds [dict get $context seeds] points $points \
         level_dbfs [dict get $context level] ideal_db [dict get $context ideal_db] \
         allowed_loss_db [dict get $spec sqnr_loss_db] steps $::sakit::integrator::steps]
 
@@ -458,8 +459,9 @@ proc sakit::system::report_design {result} {
     }
 
     set search [dict get $result search]
-    append text [format "\nRequirements (searches pool seeds %s at %s dBFS, %g dB of SQNR allowed, ideal %.2f dB)\n" \
-        [join [dict get $search seeds] {, }] [dict get $search level_dbfs] [dict get $search allowed_loss_db] [dict get $search ideal_db]]
+    append text [format "\nRequirements (searches pool seeds %s to %s at %s dBFS, %g dB of SQNR allowed, ideal %.2f dB)\n" \
+        [lindex [dict get $search seeds] 0] [lindex [dict get $search seeds] end] [dict get $search level_dbfs] \
+        [dict get $search allowed_loss_db] [dict get $search ideal_db]]
     dict for {name entry} [dict get $result requirements] {
         set gain [dict get $entry gain]
         set loop [dict get $entry loop]

@@ -145,6 +145,10 @@ test system-5 {the settling row governs int1, its tau settles the step in 10 ns,
         [regexp {int1 gain: [0-9.]+ dB .*beside the specification's 65 dB} $output]
 } -result {row 1 1 1 0 1}
 
+test system-5.1 {pooled to 1024 in-band bins, the short run puts int1's gain requirement below 65 dB} -body {
+    list [llength [dict get $result search seeds]] [expr {[dict get $result requirements int1 gain db] < 65}]
+} -result {32 1}
+
 test system-6 {the c1 sweep runs from 0.4 to 1.3 and its settling grows with c1} -body {
     set rows [dict get $result c1_sweep rows]
     set times [lmap row $rows {dict get $row t_settle_s}]

@@ -198,7 +198,7 @@ Until `sakit size` exists the OTA's input, output and compensation capacitance a
 
 The gain requirement is the lowest OTA gain at which the loop loses no more than 1 dB of SQNR with the finite-gain leak of eq. 3.21 on one integrator. By charge conservation the state leaks by (1 + 1/A) / (1 + (1 + S)/A), where S is the integrator's input capacitance over Ci, and the step shrinks by 1 / (1 + (1 + S)/A). The delaying and non-delaying integrators share this form. Our copy of the thesis gives the non-delaying one a minus sign in the leak, which would put its pole outside the unit circle, so we do not follow it there.
 
-The slew-and-settling requirement comes from two places. The loop search takes eq. 3.19 on one integrator over the 10 ns window, with the slew rate tied to τ through the pair's gm/ID: the tail is 2 gm / (gm/ID) and slews C_L, and gm = (C_L/β) / τ, so SR = 2 / (β τ gm/ID) with the β and C_L of the largest C_L/β. Eq. 3.19 leaves out a step whose slewing outlasts the window, which Sakit takes as pure slewing. The settling row asks for more: the full-scale step c1 × 0.6 V must settle to 0.1% within 10 ns at the slow corner. Sakit solves eq. 3.19 for it with the switch pole in cascade, whose time constant is each unit's reference switch times its unit plus the summing-node switch times Cs and the DAC (0.406 ns at 1.1×), and which adds τ ln(τ / (τ - τ_sw)) to the tail. Each search is a bisection of at most 40 steps and fails if it does not converge. The loop searches pool the SQNR of seeds 1 to 4, because one 16384-point record moves by about half a dB from seed to seed, and with that pooling a loop whose codes merely diverge scatters by about ±0.3 dB.
+The slew-and-settling requirement comes from two places. The loop search takes eq. 3.19 on one integrator over the 10 ns window, with the slew rate tied to τ through the pair's gm/ID: the tail is 2 gm / (gm/ID) and slews C_L, and gm = (C_L/β) / τ, so SR = 2 / (β τ gm/ID) with the β and C_L of the largest C_L/β. Eq. 3.19 leaves out a step whose slewing outlasts the window, which Sakit takes as pure slewing. The settling row asks for more: the full-scale step c1 × 0.6 V must settle to 0.1% within 10 ns at the slow corner. Sakit solves eq. 3.19 for it with the switch pole in cascade, whose time constant is each unit's reference switch times its unit plus the summing-node switch times Cs and the DAC (0.406 ns at 1.1×), and which adds τ ln(τ / (τ - τ_sw)) to the tail. Each search is a bisection of at most 40 steps and fails if it does not converge. The loop searches pool the signal and noise of records with seeds 1, 2 and so on until they hold 1024 in-band bins (seeds 1 to 4 at 16384 points, 32 seeds at 2048), because one 16384-point record's SQNR moves by about half a dB from seed to seed. A first version pooled four seeds at any length, and at 2048 points it put int1's gain requirement above 65 dB, so shorter records now take more seeds (tests seeds-1 and system-5.1).
 
 | | int1 | int2 |
 |---|---|---|
@@ -210,7 +210,7 @@ The slew-and-settling requirement comes from two places. The loop search takes e
 
 Both gain requirements lie far below the specification's 65 dB, which the OTA must still meet. For int1 the settling row governs by a factor of 3.2 over the loop, as R1 foresaw. Its 6.6 mS and 0.60 mA fit the budget's 0.64 mA tail at gm/ID 22.
 
-The searches use one fixed set of seeds, so their results are reproducible but carry the scatter of the records. `tclsh tests/bench/seeds.tcl` (a score, not a gate, run once outside CI on the result above) gave int1's gain requirement as 31.8 dB with seeds 5 to 8 and 33.4 dB with seeds 9 to 12, and the loop's τ as 4.32 ns and 4.78 ns, against 31.6 dB and 4.38 ns with seeds 1 to 4. With seeds 1 to 4, gains of 70 to 120 dB on int1, which change the codes but not the noise, lost -0.36 to +0.11 dB.
+The searches use one fixed set of seeds, so their results are reproducible but carry the scatter of the records, about ±0.3 dB of loss at 16384 points. `tclsh tests/bench/seeds.tcl` (a score, not a gate, run once outside CI on the result above) gave int1's gain requirement as 31.8 dB with seeds 5 to 8 and 33.4 dB with seeds 9 to 12, and the loop's τ as 4.32 ns and 4.78 ns, against 31.6 dB and 4.38 ns with seeds 1 to 4. With seeds 1 to 4, gains of 70 to 120 dB on int1, which change the codes but not the noise, lost -0.36 to +0.11 dB.
 
 ## Loads file
 
