@@ -439,7 +439,8 @@ level.
        capacitance the table gives β 0.287 and C_L 2.60 pF in phase 2 at
        1.1×, so C_L/β is 9.06 pF, and the budget's 5.4 mS (gm/ID 17 on a
        0.64 mA tail) settles the row's step in 12.1 ns by eq. 3.19 with the
-       switch pole.
+       switch pole (τ 1.68 ns, 245 V/µs and a 0.406 ns switch pole, worked
+       with Sakit's settling-time procedure outside CI).
      - Medium
      - gm comes from the table: the settling row needs 6.60 mS at the
        largest C_L/β, a tail of 0.60 mA at gm/ID 22, inside the budget's
