@@ -229,7 +229,7 @@ The searches use one fixed set of seeds, so their results are reproducible but c
 | thesis bound | least N of 9 and 4 at 110 dB and OSR 96, 112 dB at N = 4, 88.2 dB for the reference | bounds-1 to bounds-3 |
 | coefficients | the impulse response against the target, and caught errors of 0.1% in a1 or a2 and of a and c swapped between the integrators | coefficients-1 to coefficients-8 |
 | numpy table, settling and loads | `tests/independent/loads_check.py`, written from thesis section 3.10 and not from the Tcl, recomputes every row of both tables, C_L,min and the largest C_L/β, gm and the slew rate of each requirement, eq. 3.19 for the loop's probe step, the row's settling time by its own numerical solution, and every capacitor of every subcircuit of the loads file, within 0.1%. Its 63 tests include a factor of 2 in C_L, β where C_L/β belongs, a swapped minimum and maximum and garbled inputs. It passes on the run above. | `make check-loads`, in `make independent` |
-| load_minmax_swap | one patch swaps C_L,min and the largest C_L/β in the table, the other the lightest and heaviest wrappers of the loads file. `signoff run --only faults` reported both caught by the numpy check, in 24 s for the two. | `signoff/int1.toml` |
+| load_minmax_swap | one patch swaps C_L,min and the largest C_L/β in the table, the other the lightest and heaviest wrappers of the loads file. The sign-off run of `.ci/run` on a clean clone at 477e3bb reported both caught by the numpy check, in 150 s for the two, most of it the table fault's rebuild of the system result. | `signoff/int1.toml` |
 | loads file in ngspice | the lightest OTA set and the heaviest int1 set, driven at 1 MHz with the kit's cap_cmim model, against the table's capacitors (Ci in series with the summing node's), within 0.2% | loads-ac-1 |
 | unit capacitor | Sakit's cap_cmim formula against an AC run of one unit in the kit's model at 2.0 µm and 6.1 µm, within 0.1% | unitcap-3 |
 | table rows | a phase-2 row at 1.1× and a gap row at 0.9× worked out by hand, and C_L,min from a gap row when the gap carries less than hold | row-1, row-2, table-1, table-2 |
