@@ -1,5 +1,17 @@
 namespace eval sakit::circuit {
     variable configurations {phase1 gap1 phase2 gap2}
+    # keys of every integrator; first and later add their own
+    variable integrator {
+        integrate    {phase}
+        cmfb_units   {int 0 64}
+        ota_in_f     {real 0 1e-9}
+        ota_out_f    {real 0 1e-9}
+        comp_f       {real 0 1e-9}
+        wiring_ota_f {real 0 1e-9}
+        wiring_in_f  {real 0 1e-9}
+        wiring_out_f {real 0 1e-9}
+        gm_id        {real 1 40}
+    }
     variable schema {
         clock {
             phase1_ns {real 0.1 1e6}
@@ -12,16 +24,7 @@ namespace eval sakit::circuit {
             grid_um       {real 0.01 1.0}
         }
         first {
-            integrate            {phase}
             ci_max               {int 1 1024}
-            cmfb_units           {int 0 64}
-            ota_in_f             {real 0 1e-9}
-            ota_out_f            {real 0 1e-9}
-            comp_f               {real 0 1e-9}
-            wiring_ota_f         {real 0 1e-9}
-            wiring_in_f          {real 0 1e-9}
-            wiring_out_f         {real 0 1e-9}
-            gm_id                {real 1 40}
             tail_a               {real 1e-7 1}
             noise_gamma          {real 0.1 5}
             noise_alpha          {real 0 20}
@@ -29,17 +32,8 @@ namespace eval sakit::circuit {
             summing_switch_ohm   {real 0 1e9}
         }
         later {
-            integrate    {phase}
-            ci_units     {int 1 1024}
-            cs_max       {int 1 1024}
-            cmfb_units   {int 0 64}
-            ota_in_f     {real 0 1e-9}
-            ota_out_f    {real 0 1e-9}
-            comp_f       {real 0 1e-9}
-            wiring_ota_f {real 0 1e-9}
-            wiring_in_f  {real 0 1e-9}
-            wiring_out_f {real 0 1e-9}
-            gm_id        {real 1 40}
+            ci_units {int 1 1024}
+            cs_max   {int 1 1024}
         }
         adder {
             feedback_units {int 1 1024}
@@ -53,6 +47,7 @@ namespace eval sakit::circuit {
 # (int1 to intN for a loop of order N) and the quantizer's adder.
 proc sakit::circuit::read {path order} {
     variable schema
+    variable integrator
     set circuit [sakit::readdict circuit $path "a dict of circuit sections"]
     set sections {clock units}
     for {set k 1} {$k <= $order} {incr k} {
@@ -77,8 +72,8 @@ proc sakit::circuit::read {path order} {
             sakit::fail "$section.$twice = [sakit::circuit::brief [dict get $values $twice]]: given twice"
         }
         switch -glob -- $section {
-            int1 {set rules [dict get $schema first]}
-            int* {set rules [dict get $schema later]}
+            int1 {set rules [dict merge $integrator [dict get $schema first]]}
+            int* {set rules [dict merge $integrator [dict get $schema later]]}
             default {set rules [dict get $schema $section]}
         }
         sakit::circuit::check $section $values $rules "every key of $section is needed ($path)"
@@ -96,39 +91,37 @@ proc sakit::circuit::read {path order} {
     return $circuit
 }
 
+# Configuration keys are checked here and every other key by the shared
+# key check, so an unknown configuration is named as one
 proc sakit::circuit::check {section values rules needed} {
     variable configurations
-    dict for {key value} $values {
-        if {![dict exists $rules $key]} {
-            sakit::fail "$section.$key = [sakit::circuit::brief $value]: unknown key"
-        }
-    }
+    set special {}
     dict for {key rule} $rules {
+        set kind [lindex $rule 0]
+        if {$kind ni {phase phases}} {
+            continue
+        }
+        lappend special $key
         if {![dict exists $values $key]} {
             sakit::fail "$section.$key = (missing): $needed"
         }
         set value [dict get $values $key]
-        switch -- [lindex $rule 0] {
-            phase {
-                if {$value ni {phase1 phase2}} {
-                    sakit::fail "$section.$key = [sakit::circuit::brief $value]: unknown configuration (integrators integrate in phase1 or phase2)"
-                }
+        if {$kind eq "phase"} {
+            if {$value ni {phase1 phase2}} {
+                sakit::fail "$section.$key = [sakit::circuit::brief $value]: unknown configuration (integrators integrate in phase1 or phase2)"
             }
-            phases {
-                if {[catch {llength $value}] || [llength $value] == 0} {
-                    sakit::fail "$section.$key = [sakit::circuit::brief $value]: not a list of configurations"
-                }
-                foreach name $value {
-                    if {$name ni $configurations} {
-                        sakit::fail "$section.$key = [sakit::circuit::brief $value]: $name is an unknown configuration ([join $configurations {, }])"
-                    }
-                }
-            }
-            default {
-                sakit::checkvalue $section.$key $value $rule
+            continue
+        }
+        if {[catch {llength $value}] || [llength $value] == 0} {
+            sakit::fail "$section.$key = [sakit::circuit::brief $value]: not a list of configurations"
+        }
+        foreach name $value {
+            if {$name ni $configurations} {
+                sakit::fail "$section.$key = [sakit::circuit::brief $value]: $name is an unknown configuration ([join $configurations {, }])"
             }
         }
     }
+    sakit::checkkeys $section. [dict remove $values {*}$special] [dict remove $rules {*}$special] $needed
 }
 
 proc sakit::circuit::other {phase} {

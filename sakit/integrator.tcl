@@ -30,14 +30,13 @@ proc sakit::integrator::capacitors {spec circuit counts units} {
         set list {}
 
         dict set list ci [sakit::integrator::capacitor [expr {[dict get $own ci] * $unit}] mim feedback around $all 0 $name [dict get $own ci]]
+        dict set list cs [sakit::integrator::capacitor [expr {[dict get $own cs] * $unit}] mim input around $integrate 0 $name [dict get $own cs]]
         if {$k == 1} {
-            dict set list cs [sakit::integrator::capacitor [expr {[dict get $own cs] * $unit}] mim input around $integrate 0 $name [dict get $own cs]]
             dict set list dac [sakit::integrator::capacitor [expr {[dict get $own dac] * $unit}] mim input around $integrate 0 $name [dict get $own dac]]
             if {[dict get $own g] > 0} {
                 sakit::fail "g1 = [dict get $own g] units: resonator capacitors are not in the configuration table yet"
             }
         } else {
-            dict set list cs [sakit::integrator::capacitor [expr {[dict get $own cs] * $unit}] mim input around $integrate 0 $name [dict get $own cs]]
             if {[dict get $own b] > 0} {
                 dict set list cb [sakit::integrator::capacitor [expr {[dict get $own b] * $unit}] mim input around $integrate 0 $name [dict get $own b]]
             }

@@ -56,8 +56,8 @@ proc sakit::ktc::size {spec circuit counts coefficients} {
     }
     dict set units adder $floorunit
 
-    if {![dict get [sakit::ktc::at $spec $circuit $counts $coefficients $units [expr {$high * $grid}]] meets]} {
-        set best [sakit::ktc::at $spec $circuit $counts $coefficients $units [expr {$high * $grid}]]
+    set best [sakit::ktc::at $spec $circuit $counts $coefficients $units [expr {$high * $grid}]]
+    if {![dict get $best meets]} {
         sakit::fail "thermal_snr_db = [dict get $spec thermal_snr_db]: not reached with a unit of $largest_side_um um\
             ([format %.2f [dict get $best noise snr_db]] dB)"
     }

@@ -11,10 +11,7 @@ proc circuit_section {section value} {
 }
 
 proc circuit_text {} {
-    set channel [open [file join $::root specs reference_circuit.tcl]]
-    set text [read $channel]
-    close $channel
-    return $text
+    readfile [file join $::root specs reference_circuit.tcl]
 }
 
 test circuit-1 {the reference circuit reads cleanly} -body {
@@ -72,10 +69,7 @@ test circuit-5 {a failed run leaves the earlier result as it was} -body {
     file mkdir [file join $out system]
     set earlier [makeFile "earlier result" reference.tcl [file join $out system]]
     lassign [failing system --circuit [circuit_with int1 gm_id 0] --points 2048 --out $out] code lines output
-    set channel [open $earlier]
-    set text [read $channel]
-    close $channel
-    list $code $lines $text [glob -nocomplain -tails -directory [file join $out system] *]
+    list $code $lines [readfile $earlier] [glob -nocomplain -tails -directory [file join $out system] *]
 } -result {1 1 {earlier result
 } reference.tcl}
 

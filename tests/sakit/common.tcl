@@ -45,6 +45,13 @@ proc with_env {name value body} {
     }
 }
 
+proc readfile {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # A copy of a dict file with one change; keys is a path into the dict
 proc variant {path keys value prefix} {
     set channel [open $path]

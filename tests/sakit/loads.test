@@ -4,13 +4,6 @@ package require sakit
 
 set small [file join $cases system_small.tcl]
 
-proc readfile {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Lines of one subcircuit of a loads file, without its .subckt and .ends
 proc body {text name} {
     set inside 0

@@ -3,13 +3,6 @@ source [file join [file dirname [info script]] common.tcl]
 lappend auto_path [file join $root sakit]
 package require sakit
 
-proc readfile {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 test help-2 {sakit help names the system commands} -body {
     lassign [run_sakit help] code output
     list $code [string match "*sakit system*" $output] [string match "*sakit loop*" $output]
