@@ -1,5 +1,7 @@
 # Sakit build and tests
-SIZES ?= tests/cases/int1_first_cut.tcl
+SIZES ?= build/size/int1.tcl
+OTA ?= specs/reference_ota.tcl
+LIMITS ?= signoff/int1.limits.toml
 SPEC ?= specs/reference.tcl
 CIRCUIT ?= specs/reference_circuit.tcl
 CELLS := int1_pair int1_caparray
@@ -20,14 +22,17 @@ LOADS := build/size/int1_loads.spice
 STREAMS := $(foreach level,-40 -10 -1.5,build/system/stream_$(level).txt)
 PACKAGE := $(wildcard sakit/*.tcl)
 RUN := build/system/run_$(POINTS)_$(SEED)
+TABLES := $(shell $(SAKIT) gmid --limits $(LIMITS) --list)
+MISMATCH := build/gmid/mismatch.tcl
 
-.PHONY: all layout netlist system loads independent check-loads bench doc test clean
+.PHONY: all layout netlist system size loads independent check-loads bench doc test clean
 
-all: layout netlist system loads
+all: gmid system size loads layout netlist
 
 layout: $(GDS)
 netlist: $(NETLISTS)
 system: $(SYSTEM)
+size: $(SIZES)
 loads: $(LOADS)
 
 build/gds/%.gds: layout/%.tcl layout/common.tcl $(SIZES) $(PACKAGE)
@@ -46,8 +51,29 @@ $(RUN):
 $(SYSTEM): $(SPEC) $(CIRCUIT) $(PACKAGE) $(RUN)
 	$(SAKIT) system --spec $(SPEC) --circuit $(CIRCUIT) --points $(POINTS) --seed $(SEED)
 
-$(LOADS): $(SYSTEM) $(PACKAGE)
+# Sizing rewrites the system result with the sized table, and writes the
+# sizes file last, so that it stays newer than the result it read
+$(SIZES): $(SYSTEM) $(OTA) $(TABLES) $(MISMATCH) $(PACKAGE)
+	$(SAKIT) size --system $(SYSTEM) --ota $(OTA) --limits $(LIMITS)
+
+$(LOADS): $(SIZES)
 	$(SAKIT) loads --system $(SYSTEM)
+
+# Device mismatch from a fixed-seed Monte Carlo at the tt corner
+.PHONY: mismatch
+mismatch: build/gmid/mismatch.tcl
+
+build/gmid/mismatch.tcl: signoff/int1.limits.toml $(PACKAGE)
+	$(SAKIT) mismatch --limits signoff/int1.limits.toml
+
+# Device tables, one target per corner and device so that make -j runs
+# them side by side
+.PHONY: gmid
+gmid: $(TABLES) build/gmid/mismatch.tcl
+	@test -n "$(TABLES)" || { echo "make: sakit gmid --list named no tables" >&2; exit 1; }
+
+build/gmid/%.tsv: sakit/gmid.tcl sakit/corners.tcl sakit/ngspice.tcl $(LIMITS)
+	name=$*; $(SAKIT) gmid --limits $(LIMITS) --corner $${name%-*} --device $${name##*-}
 
 build/system/stream_%.txt: $(SPEC) $(PACKAGE) $(RUN)
 	$(SAKIT) loop --spec $(SPEC) --level $* --points $(POINTS) --seed $(SEED) --codes $@
@@ -67,14 +93,19 @@ check-loads:
 
 bench:
 	tclsh tests/bench/loop.tcl
+	tclsh tests/bench/gmid.tcl
+	tclsh tests/bench/size.tcl
 
-doc: $(SYSTEM) build/system/spectrum_-1.5.tsv doc/system.gp
+doc: $(SYSTEM) build/system/spectrum_-1.5.tsv doc/system.gp doc/devices.gp gmid
 	mkdir -p $(DOCDIR)
 	gnuplot -e "sweep='build/system/$(NAME)_sqnr.tsv'; spectrum='build/system/spectrum_-1.5.tsv'; run='$(POINTS) points, seed $(SEED)'; out='$(DOCDIR)'" doc/system.gp
+	gnuplot -e "gmid='build/gmid'; out='$(DOCDIR)'" doc/devices.gp
 
 test:
+	tests/stage gmid $(MAKE) -j4 gmid
 	tests/stage build $(MAKE) all
 	tests/stage unit tclsh tests/all.tcl
+	tests/stage tablecheck $(SAKIT) tablecheck
 	tests/stage independent-tests $(PYTHON) tests/layout/run.py tests/independent
 	tests/stage independent $(MAKE) independent
 	tests/stage doc $(MAKE) doc DOCDIR=build/doc

@@ -12,8 +12,9 @@ Sakit architecture, in its sections System layer, Transistor layer and
 Verification. Equation numbers refer to Yamamoto, A Multi-bit Delta-Sigma
 Modulator with a Passband Tunable from DC to Half the Sampling Frequency.
 
-The system layer's tests, the independent numpy check and the load_minmax_swap
-faults are built and run in ``make test``. Every other test or run in the last
+The system layer's tests, the independent numpy check, the load_minmax_swap
+faults, the device tables with their second-simulation check and the sizing's
+tests are built and run in ``make test``. Every other test or run in the last
 column is held by the row of the pending list (``signoff/pending``) that is
 named beside it, and CI prints those rows until they are built. The table as a whole, with the runs
 that cover it, is held by ``sakit:review:design_review_table``.
@@ -73,10 +74,12 @@ that cover it, is held by ``sakit:review:design_review_table``.
        and each replica device is at least 20 µm². Sakit predicts the 3σ
        error. A new locked row (cm_offset) bounds the error without mismatch
        at every corner.
-     - The cm bench without mismatch at every corner and over 40 mismatch
-       samples at tt, and a test of the 3σ prediction. None exists yet. They
-       are pending as ``int1:spec:cm_offset*``, ``int1:spec:cm_error*`` and
-       ``sakit:sizing:int1``.
+     - Sizing tests size-rules-4 and size-rules-7 (a replica of 19.9 µm²
+       and a CMFB half under half fail), sizing-5 on the reference sizing,
+       and size-cm-1 (the 3σ prediction against a hand calculation). The cm
+       bench without mismatch at every corner and over 40 mismatch samples
+       at tt is pending as ``int1:spec:cm_offset*`` and
+       ``int1:spec:cm_error*``.
    * - R4
      - Each folding sink carried 0.7 mA under a 0.8 mA tail. A 0.2 V kick at
        the phase-2 edge steers more than 95% of the tail into one folding
@@ -89,9 +92,8 @@ that cover it, is held by ``sakit:review:design_review_table``.
        only 0.05 mA. R13 below replaces these figures and the rule on the
        sink current. The switch drives move to their own supply DVDD. The
        supply row was to read VDD only, which R12 below reverses.
-     - The sizing test of R13 and the settle and supply benches. None
-       exists yet. They are pending as ``sakit:sizing:int1``,
-       ``int1:spec:settling*`` and ``int1:spec:supply_current*``.
+     - The sizing tests of R13, and the settle and supply benches, pending
+       as ``int1:spec:settling*`` and ``int1:spec:supply_current*``.
    * - R5
      - The loads file was to carry the whole C_L, which already includes
        Ci (1 - β) and the CMFB and compensation capacitors inside int1. The
@@ -259,8 +261,10 @@ or bench that these cases need exists yet.
        0.42 mA, 1.86 mA in all with the drives and IBIAS, so a sink carries
        0.74 mA and the cascode keeps 0.10 mA (24%). The slew current of each
        side is I_tail/2.
-     - A sizing test just past the 20% floor, and the settle and cm benches.
-       They are pending as ``sakit:sizing:int1``, ``int1:spec:settling*``,
+     - Sizing tests size-steer-1 (a branch just under the 20% floor fails)
+       and size-rules-6 (sinks that do not carry half the tail and the
+       branch fail), and sizing-4 on the reference sizing. The settle and
+       cm benches are pending as ``int1:spec:settling*``,
        ``int1:spec:cm_offset*`` and ``int1:spec:cm_error*``.
    * - R14
      - The summing nodes inside int1 have no DC path, so at the operating
@@ -291,9 +295,10 @@ or bench that these cases need exists yet.
        ss_hot with the folding nodes near 0.12 V, which gives about
        1.16 Vpp. The swing bench runs with its servo at VCM - 20 mV and at
        VCM + 20 mV and reports the smaller width.
-     - The swing prediction test, and the swing bench at ss_hot, ss_cold
-       and sf_cold. They are pending as ``sakit:sizing:int1`` and
-       ``int1:spec:swing*``.
+     - Sizing predicts the rooms and the swing this way (sizing-8), and
+       size-rules-2 fails a sink just above 0.11 V at ss_hot. The
+       prediction reads 0.954 Vpp (R36). The swing bench at ss_hot,
+       ss_cold and sf_cold is pending as ``int1:spec:swing*``.
    * - R16
      - Only the complement inverters ran on DVDD. The bench's own sources on
        P1, P1E, P2, P2E and D[14:0] charged the other switch gates directly,
@@ -318,9 +323,10 @@ or bench that these cases need exists yet.
        capacitors that stay connected. C_L,min comes from it, and the
        compensation is sized and the loop bench is run there.
      - Test table-1 shows that C_L,min comes from a gap row when the gap
-       carries less than hold (gap1 at 0.9× in the system-layer run). The
-       loop bench at ff_cold in the gap configuration is pending as
-       ``int1:spec:phase_margin*``.
+       carries less than hold (gap1 at 0.9× in the system-layer run). Sizing
+       sizes the compensation there at ff_cold (none is needed, 66.2° by
+       its prediction). The loop bench at ff_cold in the gap configuration
+       is pending as ``int1:spec:phase_margin*``.
 
 R15 also changed where VCM sits. The kit's model keeps the saturation voltage
 near 0.13 V in weak inversion at ss and 85 °C, so the plan counts an
@@ -363,9 +369,11 @@ are built.
      - The configuration table takes the OTA's input capacitance from the
        trial's AC figure (1.6 pF a side) as a named estimate until the
        device tables, built from AC analysis, and the sizing replace it.
-     - The system-layer run gives β 0.277 in phase 2 and 0.435 in the gaps
-       at 1.0×. The AC tables and the sizing are pending as
-       ``sakit:devices:gmid_tables`` and ``sakit:sizing:int1``.
+     - The device tables take every capacitance from an AC analysis, and
+       sizing iterates the table with the sized pair's input capacitance
+       (0.381 pF a side), which gives β 0.379 in phase 2 at 1.1×. The
+       second-simulation check holds a table point's gate capacitance
+       against a single AC analysis within 0.02% (``make test``).
    * - R21
      - The budget counted 0.2 pF of device capacitance on each output,
        against about 0.77 pF for 1,000 µm of cascode drain in AC analysis,
@@ -448,6 +456,93 @@ level.
      - The requirement in ``build/system/reference.tcl``, the independent
        numpy check, and the settle bench, pending as
        ``int1:spec:settling*``.
+
+Device tables and sizing
+------------------------
+
+Building the device tables and the sizing turned up five more faults of the
+plan, each shown by the tables or by a sizing run. None was simulated at
+transistor level beyond the single-device runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 31 7 29 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R34
+     - The plan sweeps the tables at one width. The kit's model divides the
+       gate fringe capacitance by the finger count (0.2 fF/µm a side for the
+       NMOS at one finger), and computes the drain diffusion of one finger
+       apart from that of several. A table of one 5 µm finger put the gate
+       capacitance of a 20 µm NMOS in four fingers 24% high (1.54 against
+       1.24 fF/µm, single AC runs), and 12.6% high for the PMOS, so the
+       input capacitance, β and the gm that settling needs came out wrong.
+     - Medium
+     - The tables are swept at two fingers of 5 µm, whose drain diffusion
+       per µm is that of any even finger count. Sizing and the
+       second-simulation check move the fringe share to each device's own
+       finger count.
+     - The tablecheck stage of ``make test`` (gate capacitance within 0.02%
+       for 20 µm in four fingers), tests tablecheck-6, sweep-4 and
+       size-fringe-1.
+   * - R35
+     - The VBCM replica took the gate of its CMFB sink from its cascode's
+       drain, which needs the sinks' gate voltage to cover the folding node
+       and the cascode's saturation. At fs_hot a 0.35 µm sink at its sized
+       density sits at 0.23 V of gate, the folding node at 0.18 V, so the
+       replica cascode had 47 mV of drain voltage and was 85 mV short of
+       its margin.
+     - High
+     - A source follower from the replica's top node drives the CMFB
+       replica's gate, which is VBCM. Its output also drives the CMFB
+       capacitors from a low impedance.
+     - The 50 mV margin rule at every corner (sizing-3), and the cm bench,
+       pending as ``int1:spec:cm_offset*``.
+   * - R36
+     - With every device 50 mV over its saturation voltage and vdsat_eff
+       of the sinks near 0.11 V at 85 °C, the folding node sits at 0.166 V
+       at ss_hot, and the NMOS cascode's gm/gds halves 0.14 V above it,
+       because it keeps rising with drain voltage. The predicted floor is
+       0.308 V and the ceiling 0.825 V at 1.08 V, so the swing is
+       0.954 Vpp against the 1.0 Vpp row. Sink targets of 0.10 V and
+       0.108 V, top-device gm/ID of 15 to 20, longer NMOS cascodes and a
+       bias diode at the sinks' length moved the prediction between 0.87
+       and 0.97 Vpp in sizing runs during development.
+     - High
+     - None yet. The prediction is printed with the sizing and the row
+       stays pending until the swing bench reads the real stack.
+     - The swing bench at ss_hot, ss_cold and sf_cold, pending as
+       ``int1:spec:swing*``.
+   * - R37
+     - The effective saturation voltage of the PMOS is 0.17 to 0.21 V at
+       L ≥ 0.25 µm, above the model's 0.13 to 0.14 V, because its gm/gds at
+       0.3 V is high (92 at L = 0.5 µm and gm/ID 18 at ss_hot) and still
+       rising, so half of it is reached early. A 50 mV margin over it puts
+       the top-source node 0.22 to 0.26 V below VDD and the ceiling near
+       0.75 V, about 0.8 Vpp of swing, while half of 92 is still far more
+       gain than the NMOS side has.
+     - Medium
+     - The margin counts the lesser of the model's and the effective
+       saturation voltage, and the model's alone above 0.25 V, where a
+       device is not saturated at the effective voltage's own reference of
+       0.3 V.
+     - The margin rule (size-rules-3 and sizing-3) and the swing bench,
+       pending as ``int1:spec:swing*``.
+   * - R38
+     - The sizing rounds swung between two sizings (gm of 4.3 and 4.9 mS,
+       compensation of 0.26 and 0.64 pF) for all ten rounds, because the
+       sinks' length flipped between 0.35 and 0.5 µm at the bound on their
+       width, and failed to converge.
+     - Medium
+     - The lengths that the first round picks are kept by the later rounds,
+       and a rerun starts again from the system layer's own estimates.
+     - Tests sizing-6 (the reference converges in six rounds) and sizing-9
+       (a sizing that cannot converge in its rounds fails and leaves
+       earlier results).
 
 Any later change to the architecture goes through the same review, and its
 findings are added to this table.

@@ -38,3 +38,23 @@ proc sakit::kit::mim_corners {} {
     variable mim
     dict get $mim corners
 }
+
+# Gate fringe capacitance of the kit's MOS models, per um of width and per
+# gate edge for a device of one finger. The models divide it by the finger
+# count (cfrw in sg13g2_moslv_parm.lib), so a table swept at one finger
+# count holds the wrong share of it for any other.
+namespace eval sakit::kit {
+    variable fringe {sg13_lv_nmos 0.2e-15 sg13_lv_pmos 0.1e-15}
+}
+
+# Gate or drain capacitance per um of a table swept at SWEPT fingers, moved
+# to a device of FINGERS fingers: the gate has two fringing edges, the
+# drain one
+proc sakit::kit::per_finger {device quantity value swept fingers} {
+    variable fringe
+    if {![dict exists $fringe $device]} {
+        sakit::fail "device = $device: no fringe capacitance known"
+    }
+    set edges [dict get {cgg_per_um 2 cdd_per_um 1} $quantity]
+    expr {$value - $edges * [dict get $fringe $device] * (1.0 / $swept - 1.0 / $fingers)}
+}

@@ -25,6 +25,29 @@ Commands:
   sakit netlist [--sizes FILE] [--kit NAME] [--out DIR] [CELL ...]
       Write DIR/xschem/CELL.sch with the sizes as literal values and
       netlist it with xschem into DIR/spice/CELL.spice.
+  sakit gmid [--limits FILE] [--corner NAME] [--device NAME] [--out DIR]
+  sakit gmid [--limits FILE] [--out DIR] --list
+      Sweep each device at each corner of the limits file in ngspice (by
+      default every corner and both devices) and write the device tables
+      DIR/gmid/CORNER-DEVICE.tsv. With --list, print the tables that a
+      full run writes, one per line.
+  sakit size [--system FILE] [--ota FILE] [--limits FILE] [--gmid DIR] [--out DIR]
+      From the system result, the OTA's budgets (default
+      specs/reference_ota.tcl), the device tables and the mismatch file:
+      every device of int1_ota at the worst corner for its job, iterated
+      with the configuration table until gm moves by less than 1%. Writes
+      DIR/size/int1.tcl (the sizes that layout and netlist read), int1.txt
+      and int1_loads.spice, and the sized table into the system result.
+  sakit mismatch [--limits FILE] [--out DIR]
+      Threshold and gain-factor mismatch of each device from a fixed-seed
+      Monte Carlo at the limits file's tt corner, fitted to the area law.
+      Writes DIR/gmid/mismatch.tcl.
+  sakit tablecheck [--gmid DIR] [--limits FILE] [--corner NAME] [--l UM]
+                   [--vds V] [--gm-id X] [--out DIR]
+      Simulates each device at 20 um in 4 fingers at one point of its
+      table (default tt, L 0.13 um, vds 0.3 V, gm/ID 15) and fails if
+      ID/W, gm/ID or the gate capacitance per width differs by more
+      than 1%.
 
 Options:
   --spec FILE    modulator specification (default specs/reference.tcl)
@@ -35,8 +58,14 @@ Options:
   --seed S       seed of the tone phase and the start states (default 1)
   --level DBFS   input level of one loop run (default -1.5)
   --osr N        oversampling ratio of one loop run (default the spec's)
-  --sizes FILE   sizes dict (default tests/cases/int1_first_cut.tcl)
+  --sizes FILE   sizes dict (default build/size/int1.tcl)
+  --ota FILE     budgets and choices of the OTA
   --kit NAME     process kit under PDK_ROOT (default ihp-sg13g2)
+  --limits FILE  sign-off limits with the corners
+                 (default signoff/int1.limits.toml)
+  --gmid DIR     folder of the device tables (default build/gmid)
+  --corner NAME  one corner of the limits file
+  --device NAME  one of the devices that sakit gmid sweeps
   --out DIR      build folder (default build)
 
 Cells: int1_pair int1_caparray
@@ -151,7 +180,7 @@ proc sakit::dispatch {root argv} {
         }
         layout - netlist {
             set settings [sakit::options $args [dict create \
-                sizes [file join $root tests cases int1_first_cut.tcl] \
+                sizes [file join build size int1.tcl] \
                 kit ihp-sg13g2 \
                 out build \
                 cells {}]]
@@ -189,6 +218,42 @@ proc sakit::dispatch {root argv} {
                 codes "" \
                 spectrum ""]]
             sakit::system::single $settings
+        }
+        size {
+            set settings [sakit::options $args [dict create \
+                system [file join build system reference.tcl] \
+                ota [file join $root specs reference_ota.tcl] \
+                limits [file join $root signoff int1.limits.toml] \
+                gmid [file join build gmid] \
+                out build]]
+            sakit::size::run $settings
+        }
+        mismatch {
+            set settings [sakit::options $args [dict create \
+                limits [file join $root signoff int1.limits.toml] \
+                out build]]
+            sakit::mismatch::run $settings
+        }
+        gmid {
+            set list [expr {"--list" in $args}]
+            set settings [sakit::options [lsearch -all -inline -not -exact $args --list] [dict create \
+                limits [file join $root signoff int1.limits.toml] \
+                corner "" \
+                device "" \
+                out build]]
+            dict set settings list $list
+            sakit::gmid::run $settings
+        }
+        tablecheck {
+            set settings [sakit::options $args [dict create \
+                gmid [file join build gmid] \
+                limits [file join $root signoff int1.limits.toml] \
+                corner tt \
+                l 0.13 \
+                vds 0.3 \
+                gm-id 15 \
+                out build]]
+            sakit::tablecheck::run $settings
         }
         default {
             sakit::fail "command = $command: unknown (try 'sakit help')"

@@ -15,6 +15,16 @@ namespace eval sakit::sizes {
             ci     {int 1 128}
         }
     }
+    # cells given as a list of devices, which are not drawn yet
+    variable listed {int1_ota}
+    variable device_schema {
+        type      {word nmos pmos}
+        l_um      {real 0.13 10.0}
+        w_um      {real 0.15 100000}
+        finger_um {real 0.15 10.0}
+        fingers   {int 1 100000}
+        m         {int 1 1000}
+    }
 }
 
 # Sizes are a dict of cells, each a dict of sizes.
@@ -29,12 +39,18 @@ proc sakit::sizes::read {path} {
 
 proc sakit::sizes::known {} {
     variable schema
-    return [dict keys $schema]
+    variable listed
+    return [concat [dict keys $schema] $listed]
 }
 
 proc sakit::sizes::check {sizes} {
     variable schema
+    variable listed
     dict for {cell values} $sizes {
+        if {$cell in $listed} {
+            sakit::sizes::devices $cell $values
+            continue
+        }
         if {![dict exists $schema $cell]} {
             sakit::fail "cell = $cell: unknown (cells: [join [sakit::sizes::known] {, }])"
         }
@@ -79,13 +95,37 @@ proc sakit::sizes::rules {cell values} {
     }
 }
 
+# Every device of a listed cell needs its drawn sizes; other keys are notes
+proc sakit::sizes::devices {cell values} {
+    variable device_schema
+    if {[catch {dict size $values}] || ![dict exists $values devices] || [catch {dict size [dict get $values devices]}]} {
+        sakit::fail "$cell = [sakit::circuit::brief $values]: not a dict with a dict of devices"
+    }
+    dict for {name device} [dict get $values devices] {
+        if {[catch {dict size $device}]} {
+            sakit::fail "$cell.devices.$name = [sakit::circuit::brief $device]: not a dict of sizes"
+        }
+        dict for {key rule} $device_schema {
+            if {![dict exists $device $key]} {
+                sakit::fail "$cell.devices.$name.$key = (missing): every device needs it"
+            }
+            sakit::checkvalue $cell.devices.$name.$key [dict get $device $key] $rule
+        }
+    }
+}
+
+# The drawn cells of the sizes file, or the ones asked for
 proc sakit::sizes::cells {sizes wanted} {
+    variable schema
     if {[llength $wanted] == 0} {
-        return [dict keys $sizes]
+        return [lmap cell [dict keys $sizes] {expr {[dict exists $schema $cell] ? $cell : [continue]}}]
     }
     foreach cell $wanted {
         if {![dict exists $sizes $cell]} {
             sakit::fail "cell = $cell: not in the sizes file"
+        }
+        if {![dict exists $schema $cell]} {
+            sakit::fail "cell = $cell: not drawn yet (drawn: [join [dict keys $schema] {, }])"
         }
     }
     return $wanted

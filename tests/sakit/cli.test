@@ -40,10 +40,15 @@ test kit-2 {a kit name with a path in it is refused} -body {
 } -result {1 1 1}
 
 test cell-1 {a cell that is not in the sizes file is one line naming it} -body {
-    lassign [run_sakit layout int1_nocell] code output
+    lassign [run_sakit layout --sizes $cases/int1_first_cut.tcl int1_nocell] code output
     list $code [llength [split $output \n]] [string match "*cell = int1_nocell*" $output]
 } -result {1 1 1}
 
+test sizes-1 {layout without a sizes file names the file it looked for} -body {
+    set out [makeDirectory out_nosizes]
+    lassign [run_sakit layout --sizes [file join $out size int1.tcl] --out $out int1_pair] code output
+    list $code [llength [split $output \n]] [string match "*sizes = *size/int1.tcl: cannot be read*" $output]
+} -result {1 1 1}
 
 # A stand-in for a tool that starts and then fails
 proc broken_tool {name} {
@@ -76,7 +81,7 @@ test magic-1 {a Magic run that fails is one line and keeps the earlier GDS} -bod
     set out [makeDirectory out_magic]
     set earlier [earlier_result $out gds int1_pair.gds]
     with_env PATH "[broken_tool magic]:$::env(PATH)" {
-        lassign [run_sakit layout --out $out int1_pair] code output
+        lassign [run_sakit layout --sizes $cases/int1_first_cut.tcl --out $out int1_pair] code output
     }
     list $code [llength [split $output \n]] [string match "*cell = int1_pair: Magic did not finish*" $output] [contents $earlier]
 } -result {1 1 1 {earlier result}}
@@ -85,7 +90,7 @@ test xschem-1 {an xschem run that fails is one line and keeps the earlier netlis
     set out [makeDirectory out_xschem]
     set earlier [earlier_result $out spice int1_pair.spice]
     with_env PATH "[broken_tool xschem]:$::env(PATH)" {
-        lassign [run_sakit netlist --out $out int1_pair] code output
+        lassign [run_sakit netlist --sizes $cases/int1_first_cut.tcl --out $out int1_pair] code output
     }
     list $code [llength [split $output \n]] [string match "*cell = int1_pair: xschem wrote no netlist*" $output] [contents $earlier]
 } -result {1 1 1 {earlier result}}
@@ -95,7 +100,7 @@ test magic-2 {no Magic on PATH is one line naming it} -body {
     set bin [makeDirectory bare_path]
     file link -symbolic [file join $bin tclsh] [info nameofexecutable]
     with_env PATH $bin {
-        lassign [run_sakit layout --out $out int1_pair] code output
+        lassign [run_sakit layout --sizes $cases/int1_first_cut.tcl --out $out int1_pair] code output
     }
     list $code [llength [split $output \n]] [string match "*tool = magic: not found on PATH*" $output]
 } -result {1 1 1}

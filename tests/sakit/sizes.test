@@ -77,7 +77,7 @@ test sizes-13 {the sizes file is never evaluated} -body {
 
 test sizes-14 {an empty sizes file} -body {
     lassign [sizes_error [file join $cases sizes_empty.tcl]] code lines output
-    list $code $lines [string match "sakit: sizes = *sizes_empty.tcl: names no cell (cells: int1_pair, int1_caparray)" $output]
+    list $code $lines [string match "sakit: sizes = *sizes_empty.tcl: names no cell (cells: int1_pair, int1_caparray, int1_ota)" $output]
 } -result {1 1 1}
 
 test sizes-15 {a sizes file of comments only} -body {
@@ -89,7 +89,7 @@ test sizes-16 {/dev/null as the sizes file} -body {
     set out [makeDirectory out_null]
     lassign [run_sakit layout --sizes /dev/null --out $out] code output
     list $code [llength [split $output \n]] $output [glob -nocomplain -directory $out *]
-} -result {1 1 {sakit: sizes = /dev/null: names no cell (cells: int1_pair, int1_caparray)} {}}
+} -result {1 1 {sakit: sizes = /dev/null: names no cell (cells: int1_pair, int1_caparray, int1_ota)} {}}
 
 test sizes-17 {a sizes file without the cell that was asked for} -body {
     set out [makeDirectory out_other]

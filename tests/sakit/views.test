@@ -40,7 +40,7 @@ test params-1 {the pair's schematic takes the layout's total width} -body {
 
 test netlist-1 {the pair's netlist carries the sizes as numbers} -body {
     set out [makeDirectory out_netlist]
-    lassign [run_sakit netlist --out $out int1_pair] code output
+    lassign [run_sakit netlist --sizes $cases/int1_first_cut.tcl --out $out int1_pair] code output
     set channel [open [file join $out spice int1_pair.spice]]
     set text [read $channel]
     close $channel
@@ -50,7 +50,7 @@ test netlist-1 {the pair's netlist carries the sizes as numbers} -body {
 
 test layout-1 {the pair is drawn into the given build folder} -body {
     set out [makeDirectory out_layout]
-    lassign [run_sakit layout --out $out int1_pair] code output
+    lassign [run_sakit layout --sizes $cases/int1_first_cut.tcl --out $out int1_pair] code output
     list $code [file size [file join $out gds int1_pair.gds]]
 } -match glob -result {0 [1-9]*}
 

@@ -2,23 +2,23 @@
 
 Sakit is a sizing tool in Tcl for discrete-time delta-sigma front ends on IHP SG13G2 at 1.2 V. It follows the method of Yamamoto's thesis (A Multi-bit Delta-Sigma Modulator with a Passband Tunable from DC to Half the Sampling Frequency, chapters 3 and 4): the modulator specification gives the integrator requirements, and those give the transistors. The reference design is the first integrator of a second-order CRFF modulator with a 4-bit quantizer, clocked at 40 MHz with an OSR of 32.
 
-Today Sakit covers the system layer (Release 1) and the first two drawn cells. `sakit system` reads the modulator specification (`specs/reference.tcl`) and the switched-capacitor circuit around the integrators (`specs/reference_circuit.tcl`). It evaluates the SQNR bound of the thesis's eqs. 3.1 and 3.2, solves the CRFF coefficients for the target NTF and simulates the loop behaviourally to give the peak SQNR against input level. It then scales and quantizes the coefficients, sizes the first integrator's capacitors from kT/C, and derives each integrator's C_L/β in every configuration, its gain requirement and its slew-and-settling requirement (see `doc/system.md`). `sakit loads` turns the capacitors into the loads that the benches add. The two cells of the integrator are drawn from a sizes dict and taken through sign-off.
+Today Sakit covers the system layer (Release 1), the device tables and the sizing of the first integrator's OTA (the start of Release 2), and the first two drawn cells. `sakit system` reads the modulator specification (`specs/reference.tcl`) and the switched-capacitor circuit around the integrators (`specs/reference_circuit.tcl`). It evaluates the SQNR bound of the thesis's eqs. 3.1 and 3.2, solves the CRFF coefficients for the target NTF and simulates the loop behaviourally to give the peak SQNR against input level. It then scales and quantizes the coefficients, sizes the first integrator's capacitors from kT/C, and derives each integrator's C_L/β in every configuration, its gain requirement and its slew-and-settling requirement (see `doc/system.md`). `sakit gmid` sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice into gm/ID tables at every corner of the limits file, and `sakit mismatch` measures their mismatch coefficients (see `doc/devices.md`). `sakit size` turns the first integrator's requirements into every device of its OTA, iterates the configuration table with the sized capacitances, and writes `build/size/int1.tcl` with its predictions of gain, settling, current, swing, common-mode error, noise and phase margin (see `doc/sizing.md`). `sakit loads` turns the capacitors into the loads that the benches add. The two drawn cells of the integrator are drawn from the sizes file and taken through sign-off.
 
-| cell | what it is | first-cut sizes |
+| cell | what it is | sized values |
 |---|---|---|
-| int1_pair | PMOS input pair of the OTA, common-centroid (ABBA over BAAB) with a dummy at each row end, an ntap guard ring in its own N-well and a ptap ring outside | 48 fingers of 4 um at L = 0.13 um per side |
-| int1_caparray | one side's cap_cmim array: Cs, the 15 DAC units and Ci interleaved about a common centroid, with a ring of dummy units | 54 fF units, Cs 15, DAC 15 x 1, Ci 23 |
+| int1_pair | PMOS input pair of the OTA, common-centroid (ABBA over BAAB) with a dummy at each row end, an ntap guard ring in its own N-well and a ptap ring outside | 72 fingers of 5 um at L = 0.13 um per side |
+| int1_caparray | one side's cap_cmim array: Cs, the 15 DAC units and Ci interleaved about a common centroid, with a ring of dummy units | 6.10 um units (56.8 fF), Cs 15, DAC 15 x 1, Ci 23 |
 
-The sizes are a first cut from the architecture's budget, kept in `tests/cases/int1_first_cut.tcl` until `sakit size` exists. The OTA (int1_ota) and the integrator (int1) are not drawn yet.
+The first cut from the architecture's budget stays in `tests/cases/int1_first_cut.tcl` as a test input. The OTA (int1_ota) is sized but not drawn yet, and the integrator (int1) is neither.
 
 ## Use
 
-    make          # system layer, both cells and their netlists into build/
+    make          # device tables, system layer, sizing, both cells and their netlists into build/
     make test     # unit tests, independent checks, the layout check and the whole sign-off
-    make bench    # time one 65536-sample loop run and its FFT
-    make doc      # plots of doc/system.md from the sweep (needs gnuplot)
+    make bench    # time one 65536-sample loop run and its FFT, one table sweep and one sizing
+    make doc      # plots of doc/system.md and doc/devices.md (needs gnuplot)
 
-`make` runs `bin/sakit system`, which writes `build/system/reference.tcl` (the result that later steps read), a text report and the SQNR table, and `bin/sakit loads`, which writes `build/size/int1_loads.spice`. It also runs `bin/sakit layout` (Magic with the kit's device generators writes `build/gds/CELL.gds`) and `bin/sakit netlist` (xschem netlists the schematic with the same sizes as literal values into `build/spice/CELL.spice`, which LVS reads). `bin/sakit help` lists the commands and options.
+`make` runs `bin/sakit gmid` once per corner and device (`make -j4 gmid` runs them side by side) and `bin/sakit mismatch`, which write `build/gmid/`. It runs `bin/sakit system`, which writes `build/system/reference.tcl` (the result that later steps read), a text report and the SQNR table, then `bin/sakit size`, which writes `build/size/int1.tcl` and rewrites the system result with the sized table, and `bin/sakit loads`, which writes `build/size/int1_loads.spice`. It also runs `bin/sakit layout` (Magic with the kit's device generators writes `build/gds/CELL.gds`) and `bin/sakit netlist` (xschem netlists the schematic with the same sizes as literal values into `build/spice/CELL.spice`, which LVS reads). `bin/sakit help` lists the commands and options.
 
 ## What it needs
 
@@ -32,7 +32,7 @@ The sizes are a first cut from the architecture's budget, kept in `tests/cases/i
 | xschem 3.4 | schematics and netlists |
 | netgen | LVS, run by `signoff` |
 | KLayout with its Python module (`$PYTHON_EXE`) | the kit's DRC deck, run by `signoff`, and our layout check |
-| ngspice 45 | the unit-capacitor and loads-file tests, and the benches once they exist |
+| ngspice 45 | the device tables, the mismatch run, the second-simulation check, the unit-capacitor and loads-file tests, and the benches once they exist |
 | `signoff` | the project's sign-off command |
 
 PDK_ROOT must point at the folder that holds ihp-sg13g2.

@@ -192,7 +192,7 @@ with Cf = Ci, and τ = C_L / (β gm) from eq. 3.20. The sampling capacitor and t
 
 C_L,min is 1.947 pF in gap1 at 0.9× with β 0.409, the lightest load for the phase margin and the compensation (R17). The largest C_L/β is 9.063 pF in phase 2 at 1.1×, with β 0.287 and C_L 2.599 pF, which sets gm. Of int1's output load in phase 2 at 1.0×, 1.05 pF is inside the OTA, 0.21 pF is the CMFB and wiring, 0.27 pF lies outside the integrator (0.114 pF of int2's Cs and 0.158 pF of feedforward), and Ci (1 - β) adds 0.94 pF. The architecture put the phase-2 C_L/β near 4.5 pF with the β of 0.35 to 0.45 it had before R18. The table's 9.06 pF is recorded as R33 in the design review. The second integrator's table is in the report. Its largest C_L/β is 1.36 pF in phase 1 at 1.1×, where its β is only 0.078 because Cs is 9 times Ci.
 
-Until `sakit size` exists the OTA's input, output and compensation capacitance and the wiring are estimates, and the report lists them as such. Sizing will compute the table again from the sized devices.
+In this table the OTA's input, output and compensation capacitance and the wiring are estimates, and the report lists them as such. `sakit size` computes the table again from the sized devices and writes it into the same result, so after `make` the file holds the sized table (C_L,min 1.219 pF in gap1 at 0.9× and the largest C_L/β 5.521 pF in phase 2 at 1.1×, see Sizing of int1_ota). The figures on this page are those of the system layer alone.
 
 ## Requirements
 
