@@ -18,7 +18,7 @@ Each table sweeps a device of two fingers of 5 µm at eight lengths (0.13 to 2 �
 | gm_per_um, gds_per_um | gm and gds per µm (S/µm) |
 | sid_per_um | drain-current noise density at 1 MHz per µm, thermal and flicker (A²/Hz/µm) |
 
-A lookup interpolates linearly in gm/ID at one of the swept lengths, always on the strong-inversion side of the gm/ID peak. For example, at tt, L = 0.13 µm and vds = 0.3 V a gm/ID of 15 gives the following (tables of `make gmid`, that is `sakit gmid --limits signoff/int1.limits.toml` once per corner and device):
+A lookup interpolates linearly in gm/ID at one of the swept lengths, always on the strong-inversion side of the gm/ID peak. For example, at tt, L = 0.13 µm and vds = 0.3 V a gm/ID of 15 gives the following (tables of `make -j4 gmid` at 91d433a, that is `sakit gmid --limits signoff/int1.limits.toml` once per corner and device):
 
 | device | vgs (V) | ID/W (µA/µm) | gm/gds | fT (GHz) | cgg (fF/µm) |
 |---|---|---|---|---|---|
@@ -60,7 +60,7 @@ The kit draws mismatch per instance. With `.lib cornerMOSlv.lib mos_tt_mismatch`
 
 `sakit mismatch` runs one netlist of 200 instances for each device and each of two gate areas, W/L = 2/0.5 µm and 10/2 µm with one finger, at the tt corner of the limits file, all with seed 1. Each instance has its own drain source at 50 mV, and the gate is swept from 0 to the corner's supply in 5 mV steps. VT and β are taken at the peak of gm. β is the peak gm divided by the drain voltage, and VT is the gate voltage of the peak minus ID/gm there minus half the drain voltage. A threshold shift only translates the curve and a mobility factor only scales it, so each moves its own figure. In the kit's model a `delvto` of 7 mV moved VT by 7.00 to 7.03 mV and β by less than 0.01%, and `factuo` = 1.01 moved β by 0.91 to 0.92% at 2/0.5 µm (0.98% at 10/2 µm) and VT by less than 0.11 mV (test mismatch-7). Each β is divided by the instance's own drawn W/L, which the deck reads back, before the spread is taken, so that the width and length draws do not blur the mobility term. The spreads of the two areas are fitted with σ² = A²/(W·L) + σ0². When σ0² comes out negative, the area term alone explains both areas within their noise, so σ0 is written as zero and A is fitted through the origin.
 
-From `make gmid` (`sakit mismatch --limits signoff/int1.limits.toml`, 200 samples a device and area, seed 1):
+From `make gmid` at 91d433a (`sakit mismatch --limits signoff/int1.limits.toml`, 200 samples a device and area, seed 1):
 
 | device | A_VT (mV·µm) | kit delvto_mm | A_β (%·µm) | kit factuo_mm | VT floor (mV) | β floor (%) |
 |---|---|---|---|---|---|---|
@@ -86,7 +86,7 @@ which for the 2/0.5 µm NMOS gives 0.68%, against 0.65% simulated and 0.50% for 
 
 `sakit tablecheck` reads one point of each table (by default tt, L = 0.13 µm, vds = 0.3 V, gm/ID = 15), simulates a device of 20 µm in four fingers of 5 µm at the gate voltage the table gives, with one operating point and one AC analysis at the corner's process and temperature, and compares ID/W, gm/ID and the gate capacitance per width with the table. Any figure more than 1% off, measured against the smaller of the two values, fails the check. It runs as a stage of `make test` on the tables that `make all` built.
 
-On the tables above (`sakit tablecheck`, 0.3 s of ngspice):
+On the tables above (`sakit tablecheck` at 91d433a, 0.3 s of ngspice):
 
 | device | quantity | table | simulated | error |
 |---|---|---|---|---|
