@@ -144,7 +144,7 @@ proc sakit::size::read_mismatch {path} {
     variable types
     set data [sakit::readdict mismatch $path "a mismatch result"]
     dict for {type device} $types {
-        foreach key {avt_mv_um abeta_pct_um vt_floor_mv beta_floor_pct} {
+        foreach key {avt_mv_um abeta_pct_um vt_floor_mv beta_floor_pct dw_nm dl_nm} {
             if {![dict exists $data $device $key]} {
                 sakit::fail "mismatch = $path: $device.$key is missing (rerun sakit mismatch)"
             }
@@ -849,7 +849,10 @@ proc sakit::size::spread {device small mismatch} {
     set entry [dict get $mismatch [dict get $types [dict get $device type]]]
     set area [expr {[dict get $device w_um] * [dict get $device l_um]}]
     set vt [expr {hypot([dict get $entry avt_mv_um] / sqrt($area), [dict get $entry vt_floor_mv]) * 1e-3}]
-    set beta [expr {hypot([dict get $entry abeta_pct_um] / sqrt($area), [dict get $entry beta_floor_pct]) * 1e-2}]
+    # the kit draws width and length once an instance, so many fingers
+    # do not average them away
+    set beta [expr {sqrt(pow([dict get $entry abeta_pct_um] * 1e-2, 2) / $area + pow([dict get $entry beta_floor_pct] * 1e-2, 2)
+        + pow([dict get $entry dw_nm] * 1e-3 / [dict get $device w_um], 2) + pow([dict get $entry dl_nm] * 1e-3 / [dict get $device l_um], 2))}]
     set gmid [expr {[dict get $small gm] / [dict get $device current_a]}]
     dict create vt_v $vt beta $beta current [expr {hypot($gmid * $vt, $beta)}] gm_id $gmid
 }

@@ -180,8 +180,8 @@ test size-cm-1 {the three-sigma common-mode error matches a hand calculation} -b
     # sigma(VT) = A_VT / sqrt(W L) and sigma(beta) = A_beta / sqrt(W L) for
     # every current source, referred through the sinks' gm; 5.959 mV by a
     # separate calculation of the same sums
-    set mismatch {sg13_lv_nmos {avt_mv_um 4.0 abeta_pct_um 0.5 vt_floor_mv 0 beta_floor_pct 0}
-        sg13_lv_pmos {avt_mv_um 2.0 abeta_pct_um 0.3 vt_floor_mv 0 beta_floor_pct 0}}
+    set mismatch {sg13_lv_nmos {avt_mv_um 4.0 abeta_pct_um 0.5 vt_floor_mv 0 beta_floor_pct 0 dw_nm 0 dl_nm 0}
+        sg13_lv_pmos {avt_mv_um 2.0 abeta_pct_um 0.3 vt_floor_mv 0 beta_floor_pct 0 dw_nm 0 dl_nm 0}}
     set devices {}
     set fig {}
     foreach {name type w l current gm} {
@@ -195,6 +195,14 @@ test size-cm-1 {the three-sigma common-mode error matches a hand calculation} -b
     }
     format %.3f [expr {[sakit::size::cm_sigma $devices $fig $mismatch] * 1e3}]
 } -result {5.959}
+
+test size-cm-2 {width and length drawn once an instance add to the gain-factor spread} -body {
+    # 2 nm of length on 0.5 um is 0.4% of beta, against 0.5/sqrt(100) =
+    # 0.05% from the area term: sqrt(0.0005^2 + 0.004^2) = 0.4031%
+    set mismatch {sg13_lv_nmos {avt_mv_um 4.0 abeta_pct_um 0.5 vt_floor_mv 0 beta_floor_pct 0 dw_nm 0 dl_nm 2.0}}
+    set spread [sakit::size::spread {type nmos w_um 200 l_um 0.5 current_a 250e-6} {gm 5e-3} $mismatch]
+    format %.4f [expr {[dict get $spread beta] * 100}]
+} -result {0.4031}
 
 test size-settle-1 {without doublets the settling prediction is eq. 3.19 with the switch delay} -body {
     set plain [sakit::integrator::settle_time 0.39 2e8 1.3e-9 1e-3 0.4e-9]

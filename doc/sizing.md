@@ -122,7 +122,7 @@ The next issue holds these against ngspice.
 | VCM | 0.567 V at 1.08 V, 26.5 mV above VDD/2 | the centre of the output stack at 1.08 V and 85 °C, written as its offset from VDD/2 |
 | room below and above | 0.239 V each (floor 0.308 V, ceiling 0.825 V) | from VCM - 20 mV down and VCM + 20 mV up to where the gain falls 6 dB below its peak |
 | swing | 0.954 Vpp | four times the narrower room |
-| output common-mode error, 3σ | 3.9 mV | mismatch of every current source that feeds the sinks, and of the replica's own, through the sinks' gm |
+| output common-mode error, 3σ | 4.25 mV | mismatch of every current source that feeds the sinks, and of the replica's own, through the sinks' gm, with the kit's width and length draws, which it makes once an instance |
 | common-mode error without mismatch | -3.6 to -5.2 mV | VCMFB that the sinks need less VBCM, with every mirror at its own drain voltage |
 | input-referred noise at 1 MHz | 11.0 nV/√Hz | the pair, sinks and top sources from the tables' noise column, and each booster's input noise through its node |
 | phase margin at the lightest load | 66.2° | gap 1 at ff_cold with capacitors at 0.9, against the folding-node pole gm_ncas/C_X |
