@@ -1,6 +1,6 @@
 # Sizing of int1_ota
 
-`sakit size` turns the first integrator's requirements into the devices of its OTA. It reads the system result (`build/system/reference.tcl`), the device tables and the mismatch file (`build/gmid`, described in the Devices notes), the corners of `signoff/int1.limits.toml` and the OTA's budgets and choices in `specs/reference_ota.tcl`. It writes `build/size/int1.tcl`, which `sakit layout` and `sakit netlist` read, a report `build/size/int1.txt`, the loads file, and the system result again with the table recomputed from the sized devices. Every figure on this page comes from `make all` at 91d433a, six rounds of iteration, 16 s of Tcl (`make bench`).
+`sakit size` turns the first integrator's requirements into the devices of its OTA. It reads the system result (`build/system/reference.tcl`), the device tables and the mismatch file (`build/gmid`, described in the Devices notes), the corners of `signoff/int1.limits.toml` and the OTA's budgets and choices in `specs/reference_ota.tcl`. It writes `build/size/int1.tcl`, which `sakit layout` and `sakit netlist` read, a report `build/size/int1.txt`, the loads file, and the system result again with the table recomputed from the sized devices. Every figure on this page comes from `make all` at f7aa040, six rounds of iteration, 16 s of Tcl (`make bench`).
 
 ## The circuit
 
