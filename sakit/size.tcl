@@ -40,7 +40,7 @@ namespace eval sakit::size {
     # finger count of the sweep, for the fringe share of the capacitances
     variable swept 1
     # lengths that the first round picked, kept by the later rounds, because a
-# length that flips between rounds makes the rounds swing between two sizings
+    # length that flips between rounds makes the rounds swing between two sizings
     variable pinned {}
 }
 
@@ -88,6 +88,11 @@ proc sakit::size::read_inputs {path} {
     dict for {job l} [dict get $inputs lengths] {
         if {$job ni $jobs} {
             sakit::fail "int1_ota.lengths.$job = $l: unknown job ([join $jobs {, }])"
+        }
+    }
+    dict for {job width} [dict get $inputs widest_um] {
+        if {$job ni {tail sink psrc}} {
+            sakit::fail "int1_ota.widest_um.$job = $width: unknown job (tail, sink, psrc)"
         }
     }
     foreach job {tail sink psrc} {
@@ -1019,7 +1024,6 @@ proc sakit::size::requirements {system circuit capacitors table gmid} {
 
 # One sizing of the OTA and the table that its capacitances give
 proc sakit::size::round {inputs system corners circuit gm} {
-    variable rules
     set vcmi [dict get $inputs vcmi_v]
     set devices [sakit::size::design $inputs $system $corners $gm]
     set offset [sakit::size::offset $devices $corners $vcmi]

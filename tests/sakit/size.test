@@ -252,6 +252,10 @@ test size-input-4 {a job without lengths fails} -body {
     sakit_error {sakit::size::read_inputs [ota_with {lengths sink} {}]}
 } -match glob -result {int1_ota.lengths.sink = (empty): *}
 
+test size-input-8 {a width bound for a job that has none fails} -body {
+    sakit_error {sakit::size::read_inputs [ota_with {widest_um pair} 500]}
+} -result {int1_ota.widest_um.pair = 500: unknown job (tail, sink, psrc)}
+
 test size-input-5 {a system result without its requirements fails naming the key} -body {
     set text [readfile [file join $cases system_small.tcl]]
     set path [makeFile [string map {"loop \{" "lost \{"} $text] system_noloop.tcl]
