@@ -13,12 +13,7 @@ namespace eval sakit::corners {
 # is checked, because sign-off reads them and Sakit does not.
 proc sakit::corners::read {path} {
     variable needed
-    if {![file readable $path] || [file isdirectory $path]} {
-        sakit::fail "limits = $path: cannot be read"
-    }
-    set channel [open $path]
-    set text [::read $channel]
-    close $channel
+    set text [sakit::readtext limits $path]
 
     set corners [dict create]
     set current ""

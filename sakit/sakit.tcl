@@ -78,15 +78,21 @@ proc sakit::fail {message} {
     return -code error -errorcode SAKIT $message
 }
 
-# A data file holds one Tcl dict. Lines that start with '#' are comments,
-# and the file is parsed as data and never evaluated.
-proc sakit::readdict {key path what} {
+# The whole text of an input file; ADVICE follows the failure
+proc sakit::readtext {key path {advice ""}} {
     if {![file readable $path] || [file isdirectory $path]} {
-        sakit::fail "$key = $path: cannot be read"
+        sakit::fail "$key = $path: cannot be read$advice"
     }
     set channel [open $path]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# A data file holds one Tcl dict. Lines that start with '#' are comments,
+# and the file is parsed as data and never evaluated.
+proc sakit::readdict {key path what} {
+    set text [sakit::readtext $key $path]
     set kept {}
     foreach line [split $text \n] {
         if {![string match "#*" [string trimleft $line]]} {

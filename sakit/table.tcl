@@ -12,12 +12,7 @@ namespace eval sakit::table {
 proc sakit::table::read {path} {
     variable columns
     variable sweepkeys
-    if {![file readable $path] || [file isdirectory $path]} {
-        sakit::fail "table = $path: cannot be read (run sakit gmid)"
-    }
-    set channel [open $path]
-    set text [::read $channel]
-    close $channel
+    set text [sakit::readtext table $path " (run sakit gmid)"]
 
     set sweep ""
     set header ""

@@ -89,3 +89,11 @@ proc failing {args} {
     lassign [run_sakit {*}$args] code output
     return [list $code [llength [split $output \n]] $output]
 }
+
+# Message of a Sakit failure in BODY, or "no error"
+proc sakit_error {body} {
+    if {[catch {uplevel 1 $body} message options] && [lindex [dict get $options -errorcode] 0] eq "SAKIT"} {
+        return $message
+    }
+    return "no error"
+}

@@ -4,13 +4,6 @@ package require sakit
 
 set small [file join $cases table_small.tsv]
 
-proc sakit_error {body} {
-    if {[catch {uplevel 1 $body} message options] && [lindex [dict get $options -errorcode] 0] eq "SAKIT"} {
-        return $message
-    }
-    return "no error"
-}
-
 # The small table stands in for the NMOS at tt and, relabelled, at ss_hot
 proc small_tables {} {
     set table [sakit::table::read $::small]

@@ -9,13 +9,6 @@ proc table_copy {map name} {
     makeFile [string map $map [readfile $::small]] $name
 }
 
-proc sakit_error {body} {
-    if {[catch {uplevel 1 $body} message options] && [lindex [dict get $options -errorcode] 0] eq "SAKIT"} {
-        return $message
-    }
-    return "no error"
-}
-
 test table-read-1 {the small table reads with its lengths, drains and sweep} -body {
     set table [sakit::table::read $small]
     list [dict get $table device] [dict get $table corner] [dict get $table lengths] [dict get $table drains]
