@@ -5,6 +5,7 @@ LIMITS ?= signoff/int1.limits.toml
 SPEC ?= specs/reference.tcl
 CIRCUIT ?= specs/reference_circuit.tcl
 CELLS := int1_pair int1_caparray
+PLANNED := int1_caparray
 SAKIT := bin/sakit
 PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
@@ -16,6 +17,7 @@ SEED ?= 1
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/spice/%.spice)
+PLANS := $(PLANNED:%=build/plan/%.tsv)
 NAME := $(basename $(notdir $(SPEC)))
 SYSTEM := build/system/$(NAME).tcl
 LOADS := build/size/int1_loads.spice
@@ -25,20 +27,26 @@ RUN := build/system/run_$(POINTS)_$(SEED)
 TABLES := $(shell $(SAKIT) gmid --limits $(LIMITS) --list)
 MISMATCH := build/gmid/mismatch.tcl
 
-.PHONY: all layout netlist system size loads independent check-loads bench doc test clean
+.PHONY: all plan layout netlist system size loads independent check-loads bench doc test clean
 
-all: gmid system size loads layout netlist
+all: gmid system size loads plan layout netlist
 
+plan: $(PLANS)
 layout: $(GDS)
 netlist: $(NETLISTS)
 system: $(SYSTEM)
 size: $(SIZES)
 loads: $(LOADS)
 
-build/gds/%.gds: layout/%.tcl layout/common.tcl $(SIZES) $(PACKAGE)
+# The capacitor array's arrangement is decided once, in its plan, which
+# the layout, the netlist and the layout check all read
+build/plan/%.tsv: $(SIZES) $(PACKAGE)
+	$(SAKIT) plan --sizes $(SIZES) $*
+
+build/gds/%.gds: layout/%.tcl layout/common.tcl $(SIZES) $(PLANS) $(PACKAGE)
 	$(SAKIT) layout --sizes $(SIZES) $*
 
-build/spice/%.spice: xschem/%.sch layout/%.tcl $(SIZES) $(PACKAGE)
+build/spice/%.spice: xschem/%.sch layout/%.tcl $(SIZES) $(PLANS) $(PACKAGE)
 	$(SAKIT) netlist --sizes $(SIZES) $*
 
 # A stamp named after the record length and seed, so that changing either
@@ -110,8 +118,8 @@ test:
 	tests/stage independent $(MAKE) independent
 	tests/stage doc $(MAKE) doc DOCDIR=build/doc
 	tests/stage layout-check-tests $(PYTHON) tests/layout/run.py
-	tests/stage layout-check-pair $(PYTHON) sakit/layout_check.py build/gds/int1_pair.gds
-	tests/stage layout-check-caparray $(PYTHON) sakit/layout_check.py build/gds/int1_caparray.gds
+	tests/stage layout-check-pair $(PYTHON) sakit/pair_check.py build/gds/int1_pair.gds
+	tests/stage layout-check-caparray $(PYTHON) sakit/caparray_check.py --plan build/plan/int1_caparray.tsv build/gds/int1_caparray.gds
 	tests/stage signoff signoff run signoff/int1.toml -v
 
 clean:

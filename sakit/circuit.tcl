@@ -56,7 +56,7 @@ proc sakit::circuit::read {path order} {
     lappend sections adder
     dict for {section values} $circuit {
         if {$section ni $sections} {
-            sakit::fail "$section = [sakit::circuit::brief $values]: unknown section (a loop of order $order has [join $sections {, }])"
+            sakit::fail "$section = [sakit::short $values]: unknown section (a loop of order $order has [join $sections {, }])"
         }
     }
     foreach section $sections {
@@ -65,11 +65,11 @@ proc sakit::circuit::read {path order} {
         }
         set values [dict get $circuit $section]
         if {[catch {dict size $values}]} {
-            sakit::fail "$section = [sakit::circuit::brief $values]: not a dict"
+            sakit::fail "$section = [sakit::short $values]: not a dict"
         }
         set twice [sakit::repeated $values]
         if {$twice ne ""} {
-            sakit::fail "$section.$twice = [sakit::circuit::brief [dict get $values $twice]]: given twice"
+            sakit::fail "$section.$twice = [sakit::short [dict get $values $twice]]: given twice"
         }
         switch -glob -- $section {
             int1 {set rules [dict merge $integrator [dict get $schema first]]}
@@ -108,16 +108,16 @@ proc sakit::circuit::check {section values rules needed} {
         set value [dict get $values $key]
         if {$kind eq "phase"} {
             if {$value ni {phase1 phase2}} {
-                sakit::fail "$section.$key = [sakit::circuit::brief $value]: unknown configuration (integrators integrate in phase1 or phase2)"
+                sakit::fail "$section.$key = [sakit::short $value]: unknown configuration (integrators integrate in phase1 or phase2)"
             }
             continue
         }
         if {[catch {llength $value}] || [llength $value] == 0} {
-            sakit::fail "$section.$key = [sakit::circuit::brief $value]: not a list of configurations"
+            sakit::fail "$section.$key = [sakit::short $value]: not a list of configurations"
         }
         foreach name $value {
             if {$name ni $configurations} {
-                sakit::fail "$section.$key = [sakit::circuit::brief $value]: $name is an unknown configuration ([join $configurations {, }])"
+                sakit::fail "$section.$key = [sakit::short $value]: $name is an unknown configuration ([join $configurations {, }])"
             }
         }
     }
@@ -137,15 +137,6 @@ proc sakit::circuit::role {configuration integrate} {
         return gap
     }
     return hold
-}
-
-# A value cut to one short line for an error message
-proc sakit::circuit::brief {value} {
-    set line [string trim [regsub -all {\s+} $value " "]]
-    if {[string length $line] > 40} {
-        set line "[string range $line 0 36]..."
-    }
-    return $line
 }
 
 # The settling window must fit in the phase in which each integrator

@@ -129,7 +129,10 @@ proc sakit::corners::finish {cornersname current path} {
     }
     foreach {key least greatest} {vdd 0.5 2.0 temp -60 200} {
         set value [dict get $values $key]
-        if {![string is double -strict $value] || $value < $least || $value > $greatest} {
+        if {![sakit::isreal $value]} {
+            sakit::fail "limits = $path: line [dict get $current lines $key] $key = $value is not written in decimal"
+        }
+        if {$value < $least || $value > $greatest} {
             sakit::fail "limits = $path: line [dict get $current lines $key] $key = $value is out of range $least to $greatest"
         }
     }

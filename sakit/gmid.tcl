@@ -433,6 +433,14 @@ proc sakit::gmid::run {settings} {
     }
     set kit [sakit::kit::find [dict get $technology kit]]
     set grid [sakit::gmid::grid [sakit::gmid::top $corners]]
+    set targets {}
+    dict for {name corner} $chosen {
+        foreach device $devices {
+            lappend targets out [file join $out gmid $name-$device.tsv]
+        }
+    }
+    sakit::output::distinct [list limits $limits] $targets
+    set scratch [sakit::output::start $out gmid {gmid}]
 
     # a failed sweep keeps its own run folder for a look and drops the others
     set done {}
@@ -440,7 +448,7 @@ proc sakit::gmid::run {settings} {
         dict for {name corner} $chosen {
             foreach device $devices {
                 set start $::sakit::ngspice::seconds
-                lassign [sakit::gmid::sweep $kit $limits $name $corner $device $grid $out] folder path rows
+                lassign [sakit::gmid::sweep $kit $limits $name $corner $device $grid $scratch] folder path rows
                 lappend done $folder $path $rows [expr {$::sakit::ngspice::seconds - $start}]
             }
         }
@@ -450,11 +458,13 @@ proc sakit::gmid::run {settings} {
         }
         return -options $options $message
     }
-    file mkdir [file join $out gmid]
+    set moves {}
     foreach {folder path rows seconds} $done {
-        set target [file join $out gmid [file tail $path]]
-        file rename -force $path $target
-        file delete -force $folder
-        puts [format "sakit: wrote %s (%d rows, %.1f s of ngspice)" $target $rows $seconds]
+        lappend moves $path [file join $out gmid [file tail $path]]
+    }
+    sakit::output::place $moves
+    sakit::output::finish $scratch
+    foreach {folder path rows seconds} $done {
+        puts [format "sakit: wrote %s (%d rows, %.1f s of ngspice)" [file join $out gmid [file tail $path]] $rows $seconds]
     }
 }

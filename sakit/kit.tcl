@@ -1,4 +1,7 @@
-namespace eval sakit::kit {}
+namespace eval sakit::kit {
+    # kits whose device generators and symbols the cells are drawn with
+    variable served {ihp-sg13g2}
+}
 
 # The kit must be installed under PDK_ROOT with the views Sakit drives.
 proc sakit::kit::find {name} {
@@ -20,6 +23,40 @@ proc sakit::kit::find {name} {
         }
     }
     return [dict create name $name path $path magicrc $magicrc xschemrc $xschemrc]
+}
+
+# The cells' layouts call the kit's Magic generators and their schematics
+# its xschem symbols by name, so another kit is refused here rather than
+# by Magic or xschem halfway through a run.
+proc sakit::kit::serves {root kit command cells} {
+    variable served
+    set name [dict get $kit name]
+    if {$name ni $served} {
+        sakit::fail "kit = $name: Sakit draws with the device generators and symbols of [join $served {, }] only"
+    }
+    foreach cell $cells {
+        if {$command eq "layout"} {
+            set source [file join $root layout $cell.tcl]
+            set text [sakit::readtext cell $source]
+            set library [file join [dict get $kit path] libs.tech magic]
+            set generators {}
+            foreach file [glob -nocomplain -directory $library *.tcl] {
+                append generators [sakit::readtext kit $file]
+            }
+            foreach generator [lsort -unique [regexp -all -inline {sg13g2::[A-Za-z0-9_]+} $text]] {
+                if {![regexp "proc ${generator}_draw\\M" $generators]} {
+                    sakit::fail "kit = $name: has no Magic generator $generator, which $cell is drawn with"
+                }
+            }
+        } else {
+            set text [sakit::readtext cell [file join $root xschem $cell.sch]]
+            foreach {record symbol} [regexp -all -inline -line {^C \{([^/{}]+/[^{}]+)\}} $text] {
+                if {![file readable [file join [dict get $kit path] libs.tech xschem $symbol]]} {
+                    sakit::fail "kit = $name: has no xschem symbol $symbol, which $cell is drawn with"
+                }
+            }
+        }
+    }
 }
 
 # cap_cmim of the kit's ngspice model (capacitors_mod.lib): 1.5 fF/um2 of

@@ -18,7 +18,7 @@ proc sakit::loads::read {path} {
     set configurations $::sakit::circuit::configurations
     dict for {name entry} [dict get $result capacitors int1] {
         if {[catch {dict size $entry}]} {
-            sakit::fail "capacitors.int1.$name = [sakit::circuit::brief $entry]: not a capacitor entry ($path)"
+            sakit::fail "capacitors.int1.$name = [sakit::short $entry]: not a capacitor entry ($path)"
         }
         foreach key {farads kind node set phases} {
             if {![dict exists $entry $key]} {
@@ -128,10 +128,11 @@ proc sakit::loads::run {settings} {
     set result [sakit::loads::read $path]
     set text [sakit::loads::text $path $result]
     set out [dict get $settings out]
-    set scratch [sakit::layout::scratch [file join $out tmp] loads]
+    set target [file join $out size int1_loads.spice]
+    sakit::output::distinct [list system $path] [list out $target]
+    set scratch [sakit::output::start $out loads {size}]
     sakit::system::write [file join $scratch int1_loads.spice] $text
-    file mkdir [file join $out size]
-    file rename -force [file join $scratch int1_loads.spice] [file join $out size int1_loads.spice]
-    file delete -force $scratch
+    sakit::output::place [list [file join $scratch int1_loads.spice] $target]
+    sakit::output::finish $scratch
     puts "sakit: wrote [file join $out size int1_loads.spice]"
 }

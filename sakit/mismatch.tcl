@@ -196,7 +196,7 @@ proc sakit::mismatch::sweep {path count} {
             sakit::fail "sweep = $path: line $number has [llength $fields] fields, not [expr {$count + 1}]"
         }
         foreach field $fields {
-            if {![string is double -strict $field]} {
+            if {![sakit::isreal $field]} {
                 sakit::fail "sweep = $path: line $number holds '$field', not a number"
             }
         }
@@ -303,7 +303,9 @@ proc sakit::mismatch::run {settings} {
     set out [dict get $settings out]
     set corner [sakit::mismatch::corner $limits tt]
     set kit [sakit::kit::find $kitname]
-    set scratch [sakit::layout::scratch [file join $out tmp] mismatch]
+    set target [file join $out gmid mismatch.tcl]
+    sakit::output::distinct [list limits $limits] [list out $target]
+    set scratch [sakit::output::start $out mismatch {gmid}]
 
     set result [dict create]
     foreach device $devices {
@@ -322,8 +324,7 @@ proc sakit::mismatch::run {settings} {
     }
 
     sakit::system::write [file join $scratch mismatch.tcl] [sakit::mismatch::text $limits $result]
-    file mkdir [file join $out gmid]
-    file rename -force [file join $scratch mismatch.tcl] [file join $out gmid mismatch.tcl]
-    file delete -force $scratch
+    sakit::output::place [list [file join $scratch mismatch.tcl] $target]
+    sakit::output::finish $scratch
     puts "sakit: wrote [file join $out gmid mismatch.tcl] ($samples samples a device and area, seed $seed, [format %.1f $::sakit::ngspice::seconds] s of ngspice)"
 }

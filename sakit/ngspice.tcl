@@ -3,14 +3,13 @@ namespace eval sakit::ngspice {
     variable seconds 0.0
 }
 
-# A run folder of its own under OUT/tmp, with the kit's start-up file
-proc sakit::ngspice::folder {kit out prefix} {
+# A run folder of its own in the run's scratch, with the kit's start-up file
+proc sakit::ngspice::folder {kit scratch prefix} {
     set init [file join [dict get $kit path] libs.tech ngspice .spiceinit]
     if {![file readable $init]} {
         sakit::fail "kit = [dict get $kit name]: has no ngspice start-up file in libs.tech/ngspice"
     }
-    file mkdir [file join $out tmp]
-    set folder [sakit::layout::scratch [file join $out tmp] $prefix]
+    set folder [sakit::output::scratch $scratch $prefix]
     file copy -force $init $folder
     return $folder
 }

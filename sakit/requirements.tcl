@@ -32,6 +32,7 @@ proc sakit::requirements::pooled {context updates} {
         set signal [expr {$signal + $s}]
         set noise [expr {$noise + $n}]
     }
+    sakit::system::progress "search step pooled over [llength [dict get $context seeds]] seeds"
     expr {10.0 * log10($signal / $noise)}
 }
 

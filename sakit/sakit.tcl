@@ -10,7 +10,16 @@ Commands:
       specification and for the thesis's prototype at OSR 96. Then the
       scaled and quantized coefficients, the unit capacitors from kT/C,
       each integrator's C_L/beta table and its gain and settling
-      requirements. Writes DIR/system/NAME.tcl, NAME.txt and NAME_sqnr.tsv.
+      requirements. Writes DIR/system/NAME.tcl, NAME.txt and NAME_sqnr.tsv,
+      and prints a progress line for every sweep level and search step
+      on standard error.
+      N must be at least 2048, because at 1024 points the prototype's
+      OSR 96 leaves fewer than 10 in-band bins. A run is refused when its
+      loop runs would take more than 50 million samples in all. The loop
+      runs in Tcl at about 21 us a sample (1,821 runs of 3,072 samples
+      took 117 s at N = 2048), so the limit stands at about 18 minutes.
+      N = 262144 (178 runs) is the longest record that passes, and
+      N = 1048576 would take over an hour.
   sakit loads [--system FILE] [--out DIR]
       From a system result (default build/system/reference.tcl): the
       capacitors outside int1 and outside int1_ota in each configuration,
@@ -18,11 +27,18 @@ Commands:
   sakit loop [--spec FILE] [--level DBFS] [--osr N] [--points N] [--seed S]
              [--codes FILE] [--spectrum FILE]
       One run of the behavioural loop. Prints its SQNR and can write the
-      quantizer codes and the output spectrum.
-  sakit layout [--sizes FILE] [--kit NAME] [--out DIR] [CELL ...]
+      quantizer codes and the output spectrum. The folder of each file
+      must exist, and both files are written or neither.
+  sakit plan [--sizes FILE] [--out DIR] [CELL ...]
+      Place every unit of each planned cell (int1_caparray) so that each
+      group's centroid sits on the array centre, print the arrangement
+      and the centroid offsets, and write DIR/plan/CELL.tsv, which
+      layout, netlist and the layout check read.
+  sakit layout [--sizes FILE] [--plan DIR] [--kit NAME] [--out DIR] [CELL ...]
       Draw each cell with the kit's Magic device generators and write
-      DIR/gds/CELL.gds (default DIR is build).
-  sakit netlist [--sizes FILE] [--kit NAME] [--out DIR] [CELL ...]
+      DIR/gds/CELL.gds (default DIR is build). A planned cell is drawn
+      from its plan, which must have been made from the same sizes.
+  sakit netlist [--sizes FILE] [--plan DIR] [--kit NAME] [--out DIR] [CELL ...]
       Write DIR/xschem/CELL.sch with the sizes as literal values and
       netlist it with xschem into DIR/spice/CELL.spice.
   sakit gmid [--limits FILE] [--corner NAME] [--device NAME] [--out DIR]
@@ -60,13 +76,22 @@ Options:
   --osr N        oversampling ratio of one loop run (default the spec's)
   --sizes FILE   sizes dict (default build/size/int1.tcl)
   --ota FILE     budgets and choices of the OTA
-  --kit NAME     process kit under PDK_ROOT (default ihp-sg13g2)
+  --plan DIR     folder of the plans (default build/plan)
+  --kit NAME     process kit under PDK_ROOT (default ihp-sg13g2); Sakit
+                 draws with ihp-sg13g2's generators and symbols only
   --limits FILE  sign-off limits with the corners
                  (default signoff/int1.limits.toml)
   --gmid DIR     folder of the device tables (default build/gmid)
   --corner NAME  one corner of the limits file
   --device NAME  one of the devices that sakit gmid sweeps
-  --out DIR      build folder (default build)
+  --out DIR      build folder (default build). It is checked before any
+                 work starts, and a run leaves nothing in it unless it
+                 succeeds, apart from the scratch folder of a failed
+                 run in DIR/tmp, which the error names.
+
+Numbers in options and data files are written in decimal: 040 and 0x800
+are refused, because Tcl would read them as octal and hex. No output may
+name an input or another output.
 
 Cells: int1_pair int1_caparray
 }
@@ -95,14 +120,16 @@ proc sakit::readdict {key path what} {
     set text [sakit::readtext $key $path]
     set kept {}
     foreach line [split $text \n] {
-        if {![string match "#*" [string trimleft $line]]} {
-            lappend kept $line
+        if {[string match "#*" [string trimleft $line]]} {
+            set line ""
         }
+        lappend kept $line
     }
     set text [join $kept \n]
     if {[catch {dict size $text}]} {
         sakit::fail "$key = $path: not $what"
     }
+    sakit::decimal $key $path $text
 
     # A dict keeps only the last of two equal keys, so a repeated entry
     # would be dropped without a word.
@@ -111,6 +138,23 @@ proc sakit::readdict {key path what} {
         sakit::fail "$key = $path: $twice is given twice"
     }
     return $text
+}
+
+# Tcl reads 040 as octal and 0x800 as hex wherever a number is expected,
+# so no word of a data file may look like either
+proc sakit::decimal {key path text} {
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set before ""
+        foreach word [regexp -all -inline {[^\s{}]+} $line] {
+            if {[sakit::nondecimal $word]} {
+                set named [expr {$before ne "" ? "$before = " : ""}]
+                sakit::fail "$key = $path: $named$word is not written in decimal (line $number)"
+            }
+            set before $word
+        }
+    }
 }
 
 # First key of a key-value list that appears more than once, or ""
@@ -125,23 +169,51 @@ proc sakit::repeated {pairs} {
     return ""
 }
 
+# Numbers in decimal only. Tcl would read 040 as octal and 0x800 as hex,
+# so both are refused rather than read as something other than written.
+proc sakit::isint {value} {
+    regexp {^[+-]?(0|[1-9][0-9]*)$} $value
+}
+
+proc sakit::isreal {value} {
+    expr {[regexp {^[+-]?(0|[1-9][0-9]*)(\.[0-9]*)?([eE][+-]?[0-9]+)?$} $value]
+        || [regexp {^[+-]?\.[0-9]+([eE][+-]?[0-9]+)?$} $value]}
+}
+
+# A word that Tcl would read as a number in another base
+proc sakit::nondecimal {word} {
+    regexp {^[+-]?0([0-9_]|[xXoObBdD])} $word
+}
+
+# A value cut to one short line for a message
+proc sakit::short {value} {
+    set line [string trim [regsub -all {\s+} $value " "]]
+    if {[string length $line] > 40} {
+        set line "[string range $line 0 36]..."
+    }
+    return $line
+}
+
 # rule is {int least greatest}, {real least greatest} or {word allowed ...}
 proc sakit::checkvalue {name value rule} {
     set rest [lassign $rule kind]
     if {$kind eq "word"} {
         if {$value ni $rest} {
-            sakit::fail "$name = $value: Sakit realises [join $rest {, }] only"
+            sakit::fail "$name = [sakit::short $value]: Sakit realises [join $rest {, }] only"
         }
         return
     }
     lassign $rest least greatest
     if {$kind eq "int"} {
-        set good [string is entier -strict $value]
+        set good [sakit::isint $value]
     } else {
-        set good [expr {[string is double -strict $value] && $value == $value}]
+        set good [sakit::isreal $value]
+    }
+    if {!$good && [sakit::nondecimal $value]} {
+        sakit::fail "$name = [sakit::short $value]: not written in decimal"
     }
     if {!$good} {
-        sakit::fail "$name = $value: not a number of kind $kind"
+        sakit::fail "$name = [sakit::short $value]: not a number of kind $kind"
     }
     if {$value < $least || $value > $greatest} {
         sakit::fail "$name = $value: out of range $least to $greatest"
@@ -152,7 +224,7 @@ proc sakit::checkvalue {name value rule} {
 proc sakit::checkkeys {prefix values schema needed} {
     dict for {key value} $values {
         if {![dict exists $schema $key]} {
-            sakit::fail "$prefix$key = $value: unknown key"
+            sakit::fail "$prefix$key = [sakit::short $value]: unknown key"
         }
     }
     dict for {key rule} $schema {
@@ -165,8 +237,9 @@ proc sakit::checkkeys {prefix values schema needed} {
 
 proc sakit::main {root argv} {
     if {[catch {sakit::dispatch $root $argv} result options]} {
+        set result [sakit::output::abandon $result]
         if {[lindex [dict get $options -errorcode] 0] eq "SAKIT"} {
-            puts stderr "sakit: $result"
+            puts stderr "sakit: [join [split $result \n] { }]"
         } else {
             puts stderr "sakit: internal error: [dict get $options -errorinfo]"
         }
@@ -188,16 +261,30 @@ proc sakit::dispatch {root argv} {
             set settings [sakit::options $args [dict create \
                 sizes [file join build size int1.tcl] \
                 kit ihp-sg13g2 \
+                plan [file join build plan] \
                 out build \
                 cells {}]]
             set kit [sakit::kit::find [dict get $settings kit]]
-            set sizes [sakit::sizes::read [dict get $settings sizes]]
+            set sizespath [dict get $settings sizes]
+            set sizes [sakit::sizes::read $sizespath]
             set cells [sakit::sizes::cells $sizes [dict get $settings cells]]
+            sakit::kit::serves $root $kit $command $cells
+            set plandir [dict get $settings plan]
             if {$command eq "layout"} {
-                sakit::layout::run $root $kit $sizes $cells [dict get $settings out]
+                sakit::layout::run $root $kit $sizes $sizespath $cells $plandir [dict get $settings out]
             } else {
-                sakit::views::netlist $root $kit $sizes $cells [dict get $settings out]
+                sakit::views::netlist $root $kit $sizes $sizespath $cells $plandir [dict get $settings out]
             }
+        }
+        plan {
+            set settings [sakit::options $args [dict create \
+                sizes [file join build size int1.tcl] \
+                out build \
+                cells {}]]
+            set sizespath [dict get $settings sizes]
+            set sizes [sakit::sizes::read $sizespath]
+            set cells [sakit::sizes::cells $sizes [dict get $settings cells]]
+            sakit::layout::plan $sizes $sizespath [dict get $settings cells] [dict get $settings out]
         }
         system {
             set settings [sakit::options $args [dict create \

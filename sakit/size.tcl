@@ -64,7 +64,7 @@ proc sakit::size::read_inputs {path} {
     }
     set inputs [dict get $data int1_ota]
     if {[catch {dict size $inputs}]} {
-        sakit::fail "int1_ota = [sakit::circuit::brief $inputs]: not a dict ($path)"
+        sakit::fail "int1_ota = [sakit::short $inputs]: not a dict ($path)"
     }
     set plain [dict remove $inputs lengths widest_um]
     sakit::checkkeys int1_ota. $plain $schema "every budget of int1_ota is needed ($path)"
@@ -1255,6 +1255,14 @@ proc sakit::size::run {settings} {
     set out [dict get $settings out]
     set inputs [sakit::size::read_inputs $otapath]
     set system [sakit::size::read_system $systempath]
+    set files {int1_loads.spice int1.txt int1.tcl}
+    set targets [list system $systempath]
+    foreach file $files {
+        lappend targets out [file join $out size $file]
+    }
+    sakit::output::distinct [list system $systempath ota $otapath limits $limits \
+        mismatch [file join $build mismatch.tcl]] $targets system
+    set scratch [sakit::output::start $out size {size}]
 
     # a result that was sized before starts again from the system layer's
     # own estimates, so that a rerun gives the same sizes
@@ -1286,7 +1294,6 @@ proc sakit::size::run {settings} {
     dict set result sized [dict create sizes [file join $out size int1.tcl] rounds [dict get $state rounds] \
         gm_history [dict get $state history] start $start]
 
-    set scratch [sakit::layout::scratch [file join $out tmp] size]
     set name [file rootname [file tail $systempath]]
     sakit::system::write [file join $scratch $name.tcl] \
         "# Written by sakit system and sakit size (sized table from [file join $out size int1.tcl]); rerun them rather than edit\n[sakit::system::pretty $result]"
@@ -1296,12 +1303,12 @@ proc sakit::size::run {settings} {
     set header "# Written by sakit size from $systempath, $otapath and the device tables in $build; rerun it rather than edit"
     sakit::system::write [file join $scratch int1.tcl] [sakit::size::sizes_text $header $devices $state $system $inputs $predictions $divider]
 
-    file mkdir [file join $out size] [file dirname $systempath]
-    file rename -force [file join $scratch $name.tcl] $systempath
-    foreach file {int1_loads.spice int1.txt int1.tcl} {
-        file rename -force [file join $scratch $file] [file join $out size $file]
+    set moves [list [file join $scratch $name.tcl] $systempath]
+    foreach file $files {
+        lappend moves [file join $scratch $file] [file join $out size $file]
     }
-    file delete -force $scratch
+    sakit::output::place $moves
+    sakit::output::finish $scratch
     puts -nonewline $report
     puts "sakit: wrote [file join $out size int1.tcl]"
 }

@@ -99,11 +99,11 @@ proc sakit::sizes::rules {cell values} {
 proc sakit::sizes::devices {cell values} {
     variable device_schema
     if {[catch {dict size $values}] || ![dict exists $values devices] || [catch {dict size [dict get $values devices]}]} {
-        sakit::fail "$cell = [sakit::circuit::brief $values]: not a dict with a dict of devices"
+        sakit::fail "$cell = [sakit::short $values]: not a dict with a dict of devices"
     }
     dict for {name device} [dict get $values devices] {
         if {[catch {dict size $device}]} {
-            sakit::fail "$cell.devices.$name = [sakit::circuit::brief $device]: not a dict of sizes"
+            sakit::fail "$cell.devices.$name = [sakit::short $device]: not a dict of sizes"
         }
         dict for {key rule} $device_schema {
             if {![dict exists $device $key]} {

@@ -3,6 +3,14 @@ namespace eval sakit::system {
     variable thesis {osr 96 peak_db 112.0 level_dbfs -1.5}
     variable warmup 1024
     variable taps 64
+
+    # The loop runs in Tcl at about 21 us a sample, so a run of 50 million
+    # samples takes about 18 minutes, and a longer one is refused.
+    variable sample_limit 50000000
+
+    # loop runs of this system run, done and planned
+    variable done 0
+    variable planned 0
 }
 
 proc sakit::system::settings {settings} {
@@ -78,6 +86,8 @@ proc sakit::system::stimulus {spec osr level points seed} {
 
 proc sakit::system::simulate {spec coefficients osr level points seed {updates {}}} {
     variable warmup
+    variable done
+    incr done
     set stimulus [sakit::system::stimulus $spec $osr $level $points $seed]
     set band [dict get $stimulus band]
     set tone [dict get $stimulus tone]
@@ -118,20 +128,65 @@ proc sakit::system::peak {levels values} {
     return [list [lindex $levels $best] [lindex $values $best]]
 }
 
-proc sakit::system::sweep {spec coefficients osr points seed} {
+proc sakit::system::sweep {spec coefficients osr points seed {label sweep}} {
     set levels [sakit::system::levels]
     set values {}
     foreach level $levels {
         set run [sakit::system::simulate $spec $coefficients $osr $level $points $seed]
         lappend values [format %.2f [dict get $run sqnr_db]]
+        sakit::system::progress "OSR $osr $label at $level dBFS"
     }
     lassign [sakit::system::peak $levels $values] level best
     return [dict create osr $osr points $points seed $seed tone [dict get $run tone] \
         levels $levels sqnr_db $values peak_db $best peak_level_dbfs $level]
 }
 
+# One line on standard error for each step of a long run
+proc sakit::system::progress {what} {
+    variable done
+    variable planned
+    if {$planned == 0} {
+        return
+    }
+    puts stderr [format "sakit: system: %s, %d of %d loop runs done, %d to go" \
+        $what $done $planned [expr {$planned - $done}]]
+}
+
+# Bisection steps until a gap halves below the tolerance, as
+# sakit::integrator::bisect takes them
+proc sakit::system::halvings {gap tolerance} {
+    set steps 0
+    while {$gap > $tolerance} {
+        set gap [expr {$gap / 2.0}]
+        incr steps
+    }
+    return $steps
+}
+
+# Loop runs of a system run: three sweeps, then the pooled seeds of the
+# ideal loop and of each search step, where every search also tries both
+# of its ends first
+proc sakit::system::runs {order points osr} {
+    set seeds [llength [sakit::requirements::seeds $points $osr]]
+    lassign $::sakit::requirements::gain_range_db least most
+    set gain [expr {2 + [sakit::system::halvings [expr {$most - $least}] $::sakit::requirements::gain_tolerance_db]}]
+    lassign $::sakit::requirements::tau_range_s least most
+    set loop [expr {2 + [sakit::system::halvings [expr {log($most / $least)}] \
+        [expr {log(1.0 + $::sakit::requirements::tau_tolerance)}]]}]
+    expr {3 * [llength [sakit::system::levels]] + $seeds * (1 + $order * ($gain + $loop))}
+}
+
+# Every loop sample of a run, warm-up included, with the two runs of the scaling
+proc sakit::system::samples {order points osr} {
+    variable warmup
+    expr {([sakit::system::runs $order $points $osr] + 2) * ($points + $warmup)}
+}
+
 proc sakit::system::run {settings} {
     variable thesis
+    variable sample_limit
+    variable done
+    variable planned
     sakit::system::settings $settings
     set specpath [dict get $settings spec]
     set spec [sakit::spec::read $specpath]
@@ -151,6 +206,22 @@ proc sakit::system::run {settings} {
     lassign [sakit::system::coefficients $spec] coefficients error
     sakit::system::record $points $osr
     sakit::system::record $points [dict get $thesis osr]
+    set samples [sakit::system::samples $order $points $osr]
+    if {$samples > $sample_limit} {
+        sakit::fail "points = $points: the run would take $samples loop samples, more than the limit of $sample_limit (see sakit help)"
+    }
+
+    # outputs are checked before the first run
+    set out [dict get $settings out]
+    set files [list $name.tcl $name.txt ${name}_sqnr.tsv]
+    set targets {}
+    foreach file $files {
+        lappend targets out [file join $out system $file]
+    }
+    sakit::output::distinct [list spec $specpath circuit $circuitpath] $targets
+    set scratch [sakit::output::start $out system-$name {system}]
+    set done 0
+    set planned [sakit::system::runs $order $points $osr]
 
     set own [sakit::system::sweep $spec $coefficients $osr $points $seed]
     set prototype [sakit::system::sweep $spec $coefficients [dict get $thesis osr] $points $seed]
@@ -160,7 +231,7 @@ proc sakit::system::run {settings} {
     set scaling [sakit::scaling::run $spec $coefficients $level $points $seed]
     set quantized [sakit::scaling::quantize $spec $circuit [dict get $scaling coefficients]]
     set exact [dict get $quantized coefficients]
-    set again [sakit::system::sweep $spec $exact $osr $points $seed]
+    set again [sakit::system::sweep $spec $exact $osr $points $seed "sweep with quantized coefficients"]
     dict set quantized sweep $again
     dict set quantized loss_db [format %.2f [expr {[dict get $own peak_db] - [dict get $again peak_db]}]]
 
@@ -198,17 +269,17 @@ proc sakit::system::run {settings} {
     set report [sakit::system::report $name $specpath $result]
 
     # write into a scratch folder and move, so a failure leaves build/ as it was
-    set out [dict get $settings out]
-    set scratch [sakit::layout::scratch [file join $out tmp] system-$name]
     sakit::system::write [file join $scratch $name.tcl] \
         "# Written by sakit system from $specpath and $circuitpath; rerun it rather than edit\n[sakit::system::pretty $result]"
     sakit::system::write [file join $scratch $name.txt] $report
     sakit::system::write [file join $scratch ${name}_sqnr.tsv] [sakit::system::table $own $prototype $again]
-    file mkdir [file join $out system]
-    foreach file [list $name.tcl $name.txt ${name}_sqnr.tsv] {
-        file rename -force [file join $scratch $file] [file join $out system $file]
+    set moves {}
+    foreach file $files {
+        lappend moves [file join $scratch $file] [file join $out system $file]
     }
-    file delete -force $scratch
+    sakit::output::place $moves
+    sakit::output::finish $scratch
+    set planned 0
     puts -nonewline $report
     puts "sakit: wrote [file join $out system $name.tcl]"
 }
@@ -225,14 +296,23 @@ proc sakit::system::single {settings} {
     sakit::checkvalue level $level {real -120 0}
     set points [dict get $settings points]
     set seed [dict get $settings seed]
+    set outputs {}
+    foreach key {codes spectrum} {
+        if {[dict get $settings $key] ne ""} {
+            sakit::output::target $key [dict get $settings $key]
+            lappend outputs $key [dict get $settings $key]
+        }
+    }
+    sakit::output::distinct [list spec [dict get $settings spec]] $outputs
     lassign [sakit::system::coefficients $spec] coefficients
     set run [sakit::system::simulate $spec $coefficients $osr $level $points $seed]
 
     set sqnr [format %.4f [dict get $run sqnr_db]]
     set heading "# sakit loop: order [dict get $spec order], bits [dict get $spec bits],\
         osr $osr, level $level dBFS, points $points, seed $seed, tone bin [dict get $run tone]"
+    set files {}
     if {[dict get $settings codes] ne ""} {
-        sakit::system::write [dict get $settings codes] \
+        lappend files codes [dict get $settings codes] \
             "$heading\n# sqnr_db $sqnr\n[join [dict get $run codes] \n]\n"
     }
     if {[dict get $settings spectrum] ne ""} {
@@ -247,8 +327,9 @@ proc sakit::system::single {settings} {
             lappend lines [format "%d\t%.6g\t%.2f" $bin [expr {$bin * $fs / $points}] $db]
             incr bin
         }
-        sakit::system::write [dict get $settings spectrum] "[join $lines \n]\n"
+        lappend files spectrum [dict get $settings spectrum] "[join $lines \n]\n"
     }
+    sakit::output::write $files
     puts "sqnr_db = $sqnr (level $level dBFS, osr $osr, points $points, seed $seed, tone bin [dict get $run tone])"
 }
 

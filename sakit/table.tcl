@@ -44,7 +44,7 @@ proc sakit::table::read {path} {
             sakit::fail "table = $path: line $number has [llength $fields] fields, not [llength $columns]"
         }
         foreach field $fields {
-            if {![string is double -strict $field] || $field != $field || abs($field) == Inf} {
+            if {![sakit::isreal $field]} {
                 sakit::fail "table = $path: line $number holds '$field', not a number"
             }
         }

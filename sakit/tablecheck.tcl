@@ -121,7 +121,7 @@ proc sakit::tablecheck::run {settings} {
         dict set tables $device [sakit::tablecheck::table [dict get $settings gmid] $device $corner $values]
     }
     set kit [sakit::kit::find $kitname]
-    set scratch [sakit::layout::scratch [file join [dict get $settings out] tmp] tablecheck]
+    set scratch [sakit::output::start [dict get $settings out] tablecheck]
 
     set misses {}
     foreach device $devices {
@@ -144,7 +144,7 @@ proc sakit::tablecheck::run {settings} {
             }
         }
     }
-    file delete -force $scratch
+    sakit::output::finish $scratch
     if {[llength $misses] > 0} {
         set more [expr {[llength $misses] > 1 ? " ([expr {[llength $misses] - 1}] more above)" : ""}]
         sakit::fail "[lindex $misses 0]$more"

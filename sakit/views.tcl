@@ -3,34 +3,42 @@ namespace eval sakit::views {}
 # Each cell's generator in layout/ also gives the literal instance
 # parameters of its schematic, so the netlist that LVS reads and the
 # layout come from one sizes dict.
-proc sakit::views::netlist {root kit sizes cells out} {
+proc sakit::views::netlist {root kit sizes sizespath cells plandir out} {
     if {[auto_execok xschem] eq ""} {
         sakit::fail "tool = xschem: not found on PATH"
     }
-    set scratchroot [file join $out tmp]
-    file mkdir $scratchroot
-    set done {}
+    set inputs [sakit::layout::inputs $sizes $sizespath $cells $plandir]
+    set sources [list sizes $sizespath]
+    set targets {}
+    set params {}
     foreach cell $cells {
-        set schematic [file join $root xschem $cell.sch]
-        if {![file readable $schematic]} {
+        if {![file readable [file join $root xschem $cell.sch]]} {
             sakit::fail "cell = $cell: has no schematic in xschem/"
         }
-        set params [sakit::views::params $root $cell [dict get $sizes $cell]]
-        set scratch [sakit::layout::scratch $scratchroot netlist-$cell]
-        set written [file join $scratch $cell.sch]
-        sakit::views::rewrite $schematic $written $params
-        set spice [sakit::views::xschem $root $kit $scratch $cell]
-        lappend done $cell $written $spice
+        dict set params $cell [sakit::views::params $root $cell [dict get $inputs $cell data]]
+        lappend sources {*}[dict get $inputs $cell files]
+        lappend targets out [file join $out xschem $cell.sch] out [file join $out spice $cell.spice]
     }
-    file mkdir [file join $out xschem] [file join $out spice]
-    foreach {cell written spice} $done {
-        file rename -force $written [file join $out xschem $cell.sch]
-        file rename -force $spice [file join $out spice $cell.spice]
+    sakit::output::distinct $sources $targets
+    set scratch [sakit::output::start $out netlist {xschem spice}]
+
+    set moves {}
+    foreach cell $cells {
+        set folder [file join $scratch $cell]
+        file mkdir $folder
+        set written [file join $folder $cell.sch]
+        sakit::views::rewrite [file join $root xschem $cell.sch] $written [dict get $params $cell]
+        set spice [sakit::views::xschem $root $kit $folder $cell]
+        lappend moves $written [file join $out xschem $cell.sch] $spice [file join $out spice $cell.spice]
+    }
+    sakit::output::place $moves
+    sakit::output::finish $scratch
+    foreach cell $cells {
         puts "sakit: wrote [file join $out spice $cell.spice]"
     }
 }
 
-proc sakit::views::params {root cell sizes} {
+proc sakit::views::params {root cell data} {
     set generator [file join $root layout $cell.tcl]
     if {![file readable $generator]} {
         sakit::fail "cell = $cell: has no generator in layout/"
@@ -42,7 +50,7 @@ proc sakit::views::params {root cell sizes} {
         set text [read $channel]
         close $channel
         $interp eval $text
-        return [$interp eval [list params_$cell $sizes]]
+        return [$interp eval [list params_$cell $data]]
     } on error {message} {
         sakit::fail "cell = $cell: its generator refused the sizes ($message)"
     } finally {

@@ -44,7 +44,14 @@ set before [tree_files $root]
 set failed {}
 set passed 0
 foreach file [lsort [glob -directory $suites *.test]] {
-    set output [exec -ignorestderr [info nameofexecutable] $file -verbose "pass error" 2>@1]
+    # A suite that stops with an error is counted as a failure, and the
+    # suites after it still run
+    if {[catch {exec -ignorestderr [info nameofexecutable] $file -verbose "pass error" 2>@1} output]} {
+        puts $output
+        puts "[file tail $file]: stopped with an error, so counted as a failure"
+        lappend failed [file tail $file]
+        continue
+    }
     puts $output
     set printed 0
     foreach line [split $output \n] {

@@ -122,6 +122,51 @@ def draw(path, rows=CLEAN_ROWS, shift=None, sizes=None, labels=None, mim=True, c
     return {"pitch_x": PITCH_X, "pitch_y": pitch_y}
 
 
+def group_of(code, on_ring):
+    if on_ring:
+        return "ring"
+    if code in ("R", "F"):
+        return "filler"
+    return {"S": "Cs", "I": "Ci"}.get(code, "DAC")
+
+
+def net_rank(net):
+    return {"BS": (0, 0), "BI": (1, 0)}.get(net) or (2, int(net[2:]))
+
+
+def plan_text(pitch_x, pitch_y, rows=CLEAN_ROWS, reverse=False):
+    """The plan file of an array, in the format sakit plan writes.
+
+    rows: as for draw, every place filled with R, F, S, I or Dn.
+    reverse: unit lines top row first, for a reader that must not depend on their order.
+    """
+    grid = [row.split() for row in rows]
+    columns = len(grid[0])
+    codes = [code for row in grid[1:-1] for code in row[1:-1]]
+    lines = ["# Plan of a synthetic array for the caparray check tests", "cell\tint1_caparray"]
+    sizes = (("unit_w", "%g" % MIM_SIZE), ("unit_l", "%g" % MIM_SIZE), ("cs", codes.count("S")),
+             ("dac", sum(code.startswith("D") for code in codes)), ("ci", codes.count("I")))
+    lines += ["size\t%s\t%s" % size for size in sizes]
+    lines.append("rule\tplate_margin\t%g" % PLATE_MARGIN)
+    plate = "%.6g" % (MIM_SIZE + 2 * PLATE_MARGIN)
+    values = (("columns", columns), ("rows", len(grid)), ("core_columns", columns - 2),
+              ("core_rows", len(grid) - 2), ("fillers", codes.count("F") + codes.count("R")), ("swaps", 0),
+              ("dac_inner", 1), ("pitch_x", "%.6g" % pitch_x), ("pitch_y", "%.6g" % pitch_y),
+              ("plate_w", plate), ("plate_l", plate))
+    lines += ["value\t%s\t%s" % value for value in values]
+    lines += ["offset\t%s\t0.000000\t0.000000" % group for group in ("cs", "dac", "ci")]
+    for column in range(1, columns - 1):
+        nets = {net_of(row[column]) for row in grid[1:-1]} - {"VSS"}
+        lines.append("\t".join(["track", str(column)] + sorted(nets, key=net_rank)))
+    units = []
+    for number, row in enumerate(grid):
+        for column, code in enumerate(row):
+            on_ring = number in (0, len(grid) - 1) or column in (0, columns - 1)
+            units.append("unit\t%d\t%d\t%s\t%s" % (number, column, group_of(code, on_ring), net_of(code)))
+    lines += units[::-1] if reverse else units
+    return "\n".join(lines) + "\n"
+
+
 if __name__ == "__main__":
     if len(sys.argv) != 2:
         sys.exit("usage: caparray_layouts.py OUT.gds")

@@ -9,8 +9,9 @@ import sys
 import tempfile
 import unittest
 
+import klayout.db as db
+
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-CHECK = os.path.join(ROOT, "sakit", "layout_check.py")
 sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
 
 
@@ -44,9 +45,11 @@ class Result:
         return "exit %s\n%s\n%s" % (self.code, "\n".join(self.lines), "\n".join(self.errors))
 
 
+# A test class names its check (pair_check or caparray_check), which is run from sakit/
 class CheckCase(unittest.TestCase):
     scratch = None
     result_class = Result
+    program = None
 
     def folder(self):
         path = os.path.join(self.scratch, self.id().rsplit(".", 1)[-1])
@@ -54,7 +57,8 @@ class CheckCase(unittest.TestCase):
         return path
 
     def check(self, *arguments, environment=None):
-        process = subprocess.run([sys.executable, CHECK] + list(arguments), capture_output=True, text=True,
+        check = os.path.join(ROOT, "sakit", self.program + ".py")
+        process = subprocess.run([sys.executable, check] + list(arguments), capture_output=True, text=True,
                                  env=environment, cwd=ROOT, timeout=300)
         return self.result_class(process)
 
@@ -62,7 +66,7 @@ class CheckCase(unittest.TestCase):
         self.assertEqual(result.code, 2, str(result))
         self.assertEqual(result.lines, [], str(result))
         self.assertEqual(len(result.errors), 1, str(result))
-        self.assertRegex(result.errors[0], r"^layout_check: %s = " % re.escape(key), str(result))
+        self.assertRegex(result.errors[0], r"^%s: %s = " % (self.program, re.escape(key)), str(result))
         if value is not None:
             self.assertIn("%s = %s:" % (key, value), result.errors[0], str(result))
 
@@ -78,9 +82,10 @@ class CheckCase(unittest.TestCase):
 
 
 # Inputs that every cell's check refuses in the same way; a test class
-# names its cell and draws a clean layout of it
+# names its cell and the other one, and draws a clean layout of each
 class FileInputs:
     cell = None
+    other_cell = None
 
     def cell_file(self):
         return os.path.join(self.folder(), "%s.gds" % self.cell)
@@ -128,3 +133,24 @@ class FileInputs:
 
     def test_no_gds_given(self):
         self.assertInputError(self.check(), "gds")
+
+    def test_other_cell_is_refused(self):
+        other = os.path.join(self.folder(), "%s.gds" % self.other_cell)
+        self.draw_other(other)
+        self.assertInputError(self.check(other), "cell", self.other_cell)
+        self.assertInputError(self.check("--cell", self.cell, other), "cell", self.cell)
+
+        # Named for this check's cell, the file still holds the other cell alone
+        os.rename(other, self.cell_file())
+        self.assertInputError(self.check(self.cell_file()), "cell", self.cell)
+
+    def test_cell_placed_in_another_is_refused(self):
+        layout = db.Layout()
+        layout.read(self.draw())
+        holder = layout.create_cell("holder")
+        holder.insert(db.CellInstArray(layout.cell(self.cell).cell_index(), db.Trans()))
+        path = os.path.join(self.folder(), "held.gds")
+        layout.write(path)
+        result = self.check("--cell", self.cell, path)
+        self.assertInputError(result, "cell", self.cell)
+        self.assertIn("placed inside holder", result.errors[0])

@@ -9,6 +9,7 @@ from checking import ROOT, kit_layer_file
 
 import caparray_layouts  # noqa: E402
 import caparray_planted  # noqa: E402
+import pair_layouts  # noqa: E402
 
 SIZES = os.path.join(ROOT, "tests", "cases", "int1_first_cut.tcl")
 real_cell = {}
@@ -22,24 +23,33 @@ def tearDownModule():
     checking.remove_scratch(checking.CheckCase.scratch)
 
 
-# The real cell is drawn once, at test time, so that it follows the current
-# planner and sizes rather than whatever build/gds holds.
+# The real cell is planned and drawn once, at test time, so that it follows
+# the current planner and sizes rather than whatever build/ holds.
+def sakit(step, *arguments):
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    command = [os.path.join(ROOT, "bin", "sakit"), step] + list(arguments)
+    try:
+        process = subprocess.run(command, capture_output=True, text=True, env=environment, cwd=ROOT, timeout=600)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        return "sakit %s: %s" % (step, error)
+    text = (process.stdout + process.stderr).strip().splitlines()
+    if process.returncode != 0:
+        return "sakit %s exit %d: %s" % (step, process.returncode, text[-1] if text else "")
+    return None
+
+
 def draw_real_cell():
     if not real_cell:
         out = os.path.join(checking.CheckCase.scratch, "real")
-        environment = dict(os.environ, PDK="ihp-sg13g2")
-        command = [os.path.join(ROOT, "bin", "sakit"), "layout", "--sizes", SIZES, "--out", out, "int1_caparray"]
-        try:
-            process = subprocess.run(command, capture_output=True, text=True, env=environment, cwd=ROOT, timeout=600)
-            text = (process.stdout + process.stderr).strip().splitlines()
-            real_cell["error"] = None if process.returncode == 0 else "sakit layout exit %d: %s" % (
-                process.returncode, text[-1] if text else "")
-        except (OSError, subprocess.TimeoutExpired) as error:
-            real_cell["error"] = "sakit layout: %s" % error
         real_cell["path"] = os.path.join(out, "gds", "int1_caparray.gds")
-        if real_cell["error"] is None and not os.path.isfile(real_cell["path"]):
-            real_cell["error"] = "sakit layout wrote no %s" % real_cell["path"]
-    return real_cell["path"], real_cell["error"]
+        real_cell["plan"] = os.path.join(out, "plan", "int1_caparray.tsv")
+        real_cell["error"] = (sakit("plan", "--sizes", SIZES, "--out", out, "int1_caparray")
+                              or sakit("layout", "--sizes", SIZES, "--plan", os.path.join(out, "plan"),
+                                       "--out", out, "int1_caparray"))
+        for name, step in (("plan", "plan"), ("path", "layout")):
+            if real_cell["error"] is None and not os.path.isfile(real_cell[name]):
+                real_cell["error"] = "sakit %s wrote no %s" % (step, real_cell[name])
+    return real_cell["path"], real_cell["plan"], real_cell["error"]
 
 
 class CaparrayResult(checking.Result):
@@ -49,6 +59,7 @@ class CaparrayResult(checking.Result):
 
 
 class CaparrayCheckCase(checking.CheckCase):
+    program = "caparray_check"
     result_class = CaparrayResult
 
     def draw(self, name="int1_caparray.gds", **options):
@@ -56,15 +67,17 @@ class CaparrayCheckCase(checking.CheckCase):
         caparray_layouts.draw(path, **options)
         return path
 
-    def assertVerdicts(self, result, centroid, ring):
+    # Without a plan verdict the check must print no plan line
+    def assertVerdicts(self, result, centroid, ring, plan=None):
         self.assertEqual(result.errors, [], str(result))
-        self.assertEqual(len(result.lines), 2, str(result))
-        for check, passed in (("centroid", centroid), ("dummy ring", ring)):
+        verdicts = (("centroid", centroid), ("dummy ring", ring)) + ((("plan", plan),) if plan is not None else ())
+        self.assertEqual(len(result.lines), len(verdicts), str(result))
+        for check, passed in verdicts:
             line = result.line(check)
             self.assertIsNotNone(line, str(result))
             if passed is not None:
                 self.assertTrue(line.startswith("PASS " if passed else "FAIL "), str(result))
-        self.assertEqual(result.code, 0 if centroid and ring else 1, str(result))
+        self.assertEqual(result.code, 0 if all(passed for _, passed in verdicts) else 1, str(result))
 
 
 def with_row(rows, number, row):
@@ -225,8 +238,154 @@ class DummyRing(CaparrayCheckCase):
         self.assertIn("8 of 14 active units exposed", result.line("dummy ring"))
 
 
+class Plan(CaparrayCheckCase):
+    def plan(self, text, name="plan.tsv"):
+        path = os.path.join(self.folder(), name)
+        with open(path, "w") as stream:
+            stream.write(text)
+        return path
+
+    # An array drawn, with the pitches its plan needs
+    def drawn(self, rows=caparray_layouts.CLEAN_ROWS):
+        path = os.path.join(self.folder(), "int1_caparray.gds")
+        pitches = caparray_layouts.draw(path, rows=rows)
+        return path, pitches["pitch_x"], pitches["pitch_y"]
+
+    # The clean array and a plan with the replacements made
+    def planned(self, replacements=(), rows=caparray_layouts.CLEAN_ROWS, **options):
+        gds, pitch_x, pitch_y = self.drawn()
+        text = caparray_layouts.plan_text(pitch_x, pitch_y, rows=rows, **options)
+        for old, new in replacements:
+            self.assertEqual(text.count(old), 1, old)
+            text = text.replace(old, new)
+        return self.check("--plan", self.plan(text), gds)
+
+    def test_matching_plan_passes(self):
+        for reverse in (False, True):
+            with self.subTest(reverse=reverse):
+                result = self.planned(reverse=reverse)
+                self.assertVerdicts(result, True, True, True)
+                self.assertEqual(result.line("plan"), "PASS plan: 7 x 5 grid at 8.000 x 11.000 um, "
+                                                      "35 units on their planned nets")
+
+    def test_swapped_units_fail_at_the_first_cell(self):
+        cases = (
+            ((("unit\t1\t1\tCs\tBS", "unit\t1\t1\tCi\tBI"), ("unit\t1\t2\tCi\tBI", "unit\t1\t2\tCs\tBS")),
+             "row 1, column 1 is on BS in the GDS, BI in the plan, 2 of 35 units differ"),
+            ((("unit\t3\t3\tDAC\tBD3", "unit\t3\t3\tCi\tBI"), ("unit\t2\t5\tCi\tBI", "unit\t2\t5\tDAC\tBD3")),
+             "row 2, column 5 is on BI in the GDS, BD3 in the plan, 2 of 35 units differ"),
+            ((("unit\t2\t2\tDAC\tBD1", "unit\t2\t2\tDAC\tBD2"), ("unit\t2\t4\tDAC\tBD2", "unit\t2\t4\tDAC\tBD1")),
+             "row 2, column 2 is on BD1 in the GDS, BD2 in the plan, 2 of 35 units differ"),
+        )
+        for replacements, text in cases:
+            for reverse in (False, True):
+                with self.subTest(text=text, reverse=reverse):
+                    result = self.planned(replacements, reverse=reverse)
+                    self.assertVerdicts(result, True, True, False)
+                    self.assertEqual(result.line("plan"), "FAIL plan: " + text)
+
+    def test_pitch_just_past_the_limit_fails(self):
+        cases = (
+            ("value\tpitch_x\t8\n", "value\tpitch_x\t8.002\n", "plan 8.002 x 11.000 um (off by 2.0 and 0.0 nm"),
+            ("value\tpitch_x\t8\n", "value\tpitch_x\t7.998\n", "plan 7.998 x 11.000 um (off by 2.0 and 0.0 nm"),
+            ("value\tpitch_y\t11\n", "value\tpitch_y\t11.002\n", "plan 8.000 x 11.002 um (off by 0.0 and 2.0 nm"),
+            ("value\tpitch_y\t11\n", "value\tpitch_y\t10.998\n", "plan 8.000 x 10.998 um (off by 0.0 and 2.0 nm"),
+        )
+        for old, new, text in cases:
+            with self.subTest(new=new):
+                result = self.planned([(old, new)])
+                self.assertVerdicts(result, True, True, False)
+                self.assertEqual(result.line("plan"), "FAIL plan: pitch 8.000 x 11.000 um, %s, limit 1 nm)" % text)
+
+    def test_pitch_at_the_limit_passes(self):
+        for old, new in (("pitch_x\t8\n", "pitch_x\t8.001\n"), ("pitch_x\t8\n", "pitch_x\t7.999\n"),
+                         ("pitch_y\t11\n", "pitch_y\t11.001\n"), ("pitch_y\t11\n", "pitch_y\t10.999\n")):
+            with self.subTest(new=new):
+                self.assertVerdicts(self.planned([(old, new)]), True, True, True)
+
+    def test_grid_of_another_size_fails(self):
+        clean = caparray_layouts.CLEAN_ROWS
+        narrow = tuple(" ".join(row.split()[:5] + row.split()[6:]) for row in clean)
+        wide = tuple(" ".join(row.split()[:6] + row.split()[5:]) for row in clean)
+        low = clean[:2] + clean[3:]
+        for rows, size in ((narrow, "6 x 5"), (wide, "8 x 5"), (low, "7 x 4")):
+            with self.subTest(size=size):
+                result = self.planned(rows=rows)
+                self.assertVerdicts(result, True, True, False)
+                self.assertEqual(result.line("plan"), "FAIL plan: GDS grid 7 x 5, plan %s "
+                                                      "(columns x rows, ring included)" % size)
+
+    def test_gds_unit_off_its_plan_fails(self):
+        cases = (
+            (with_row(caparray_layouts.CLEAN_ROWS, 4, "R R  R  X  R  R R"),
+             "row 4, column 3 is on no labelled net in the GDS, VSS in the plan, 1 of 35 units differ"),
+            (with_row(caparray_layouts.CLEAN_ROWS, 0, "R R  R  .  R  R R"),
+             "row 0, column 3 is empty in the GDS, VSS in the plan, 1 of 35 units differ"),
+        )
+        for rows, text in cases:
+            with self.subTest(text=text):
+                gds, pitch_x, pitch_y = self.drawn(rows)
+                plan = self.plan(caparray_layouts.plan_text(pitch_x, pitch_y))
+                result = self.check("--plan", plan, gds)
+                self.assertVerdicts(result, True, False, False)
+                self.assertEqual(result.line("plan"), "FAIL plan: " + text)
+
+    def test_garbled_plan_is_an_error(self):
+        cases = (
+            ("value\tcolumns\t7\n", "value\tcolumns\t07\n", "value columns", "07"),
+            ("value\tpitch_x\t8\n", "value\tpitch_x\t0x10\n", "value pitch_x", "0x10"),
+            ("unit\t2\t0\t", "unit\t08\t0\t", "unit row", "08"),
+            ("size\tcs\t5\n", "size\tcs\t5.0\n", "size cs", "5.0"),
+            ("offset\tdac\t0.000000\t0.000000", "offset\tdac\t0.000000\t.5", "offset dac dy", ".5"),
+            ("track\t1\t", "frame\t1\ntrack\t1\t", "record", "frame"),
+            ("cell\tint1_caparray\n", "cell\tint1_pair\n", "cell", "int1_pair"),
+            ("value\tpitch_y\t11\n", "", "value pitch_y", "(missing)"),
+            ("value\tpitch_y\t11\n", "value\tpitch_y\t11\t12\n", "value", "pitch_y 11 12"),
+            ("unit\t0\t0\tring\tVSS\n", "unit\t0\t0\tring\n", "unit", "0 0 ring"),
+            ("unit\t4\t6\tring\tVSS\n", "", "unit 4 6", "(missing)"),
+            ("unit\t1\t1\tCs\tBS\n", "unit\t1\t1\tCs\tBI\n", "unit net", "BI"),
+            ("unit\t1\t1\tCs\tBS\n", "unit\t1\t1\tring\tVSS\n", "unit group", "ring"),
+            ("track\t3\tBS\tBD0\tBD3\n", "", "track 3", "(missing)"),
+            ("rule\tplate_margin\t0.6\n", "", "rule", "(missing)"),
+            ("cell\tint1_caparray\n", "", "cell", "(missing)"),
+        )
+        for old, new, key, value in cases:
+            with self.subTest(key=key, value=value):
+                self.assertInputError(self.planned([(old, new)]), key, value)
+
+    def test_plan_without_unit_lines_is_an_error(self):
+        gds, pitch_x, pitch_y = self.drawn()
+        text = caparray_layouts.plan_text(pitch_x, pitch_y)
+        kept = "".join(line for line in text.splitlines(True) if not line.startswith("unit\t"))
+        self.assertInputError(self.check("--plan", self.plan(kept), gds), "unit", "(missing)")
+
+    def test_records_out_of_order_are_an_error(self):
+        gds, pitch_x, pitch_y = self.drawn()
+        lines = caparray_layouts.plan_text(pitch_x, pitch_y).splitlines(True)
+        moved = [line for line in lines if line.startswith("value\tcolumns")]
+        lines = [line for line in lines if line not in moved] + moved
+        self.assertInputError(self.check("--plan", self.plan("".join(lines)), gds), "record", "value")
+
+    def test_empty_plan_is_an_error(self):
+        self.assertInputError(self.check("--plan", self.plan(""), self.draw()), "cell", "(missing)")
+
+    def test_missing_plan_is_an_error(self):
+        plan = os.path.join(self.folder(), "none.tsv")
+        self.assertInputError(self.check("--plan", plan, self.draw()), "plan", plan)
+
+    def test_plan_that_is_a_folder_is_an_error(self):
+        self.assertInputError(self.check("--plan", self.folder(), self.draw()), "plan", self.folder())
+
+    def test_plan_option_without_a_value_is_an_error(self):
+        self.assertInputError(self.check(self.draw(), "--plan"), "option", "--plan")
+
+
 class Inputs(checking.FileInputs, CaparrayCheckCase):
     cell = "int1_caparray"
+    other_cell = "int1_pair"
+
+    def draw_other(self, path):
+        pair_layouts.draw(path)
 
     def test_no_mim(self):
         self.assertInputError(self.check(self.draw(mim=False)), "mim", "0")
@@ -271,30 +430,38 @@ class Inputs(checking.FileInputs, CaparrayCheckCase):
 
 class RealCell(CaparrayCheckCase):
     def setUp(self):
-        self.path, error = draw_real_cell()
+        self.path, self.plan, error = draw_real_cell()
         if error:
             self.fail(error)
 
     def test_int1_caparray_passes(self):
-        result = self.check(self.path)
-        self.assertVerdicts(result, True, True)
+        result = self.check("--plan", self.plan, self.path)
+        self.assertVerdicts(result, True, True, True)
         self.assertIn("(15, 15 and 23 units)", result.line("centroid"))
         self.assertIn("closed around 53 active units", result.line("dummy ring"))
+        self.assertIn("plan: 13 x 7 grid at ", result.line("plan"))
+        self.assertIn(", 91 units on their planned nets", result.line("plan"))
 
     def test_missing_ring_dummy_fails(self):
         path = os.path.join(self.folder(), "drop.gds")
         caparray_planted.drop_ring_dummy(self.path, path)
-        result = self.check("--cell", "int1_caparray", path)
-        self.assertVerdicts(result, True, False)
+        result = self.check("--plan", self.plan, "--cell", "int1_caparray", path)
+        self.assertVerdicts(result, True, False, False)
         self.assertIn(" active units exposed", result.line("dummy ring"))
+        self.assertRegex(result.line("plan"), r"^FAIL plan: row 0, column [0-9]+ is empty in the GDS, VSS in the plan, "
+                                              r"1 of 91 units differ$")
 
     def test_cs_and_ci_exchanged_fails(self):
         base = self.check(self.path).distances()
         path = os.path.join(self.folder(), "swap.gds")
         cs_unit, ci_unit = caparray_planted.swap_cs_and_ci(self.path, path)
-        result = self.check("--cell", "int1_caparray", path)
-        self.assertVerdicts(result, False, True)
+        result = self.check("--plan", self.plan, "--cell", "int1_caparray", path)
+        self.assertVerdicts(result, False, True, False)
         self.assertIn("(15, 15 and 23 units)", result.line("centroid"))
+
+        # The lower of the two units is the first cell that differs
+        first = "on BI in the GDS, BS" if cs_unit.y < ci_unit.y else "on BS in the GDS, BI"
+        self.assertIn(" is %s in the plan, 2 of 91 units differ" % first, result.line("plan"))
 
         # Each group moves by the exchange distance over its own count
         step = cs_unit.distance(ci_unit) * 1000.0

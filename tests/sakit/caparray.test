@@ -40,7 +40,7 @@ proc largest_offset {plan} {
     return $largest
 }
 
-# Grid of 5 x 3 core cells without fillers, for caparray_assign alone
+# Grid of 5 x 3 core cells without fillers, for sakit::caparray::assign alone
 proc assign_5x3 {counts restrict} {
     for {set k 0} {$k < 15} {incr k} {
         set i [expr {$k % 5}]
@@ -49,7 +49,7 @@ proc assign_5x3 {counts restrict} {
         lappend ys [expr {2 * $j - 2}]
         lappend edge [expr {$i == 0 || $j == 0 || $i == 4 || $j == 2}]
     }
-    return [caparray_assign [lrepeat 15 ""] $counts 5 3 $xs $ys $edge $restrict]
+    return [sakit::caparray::assign [lrepeat 15 ""] $counts 5 3 $xs $ys $edge $restrict]
 }
 
 proc scratch {name} {
@@ -62,13 +62,13 @@ proc scratch {name} {
 # First cut
 
 test plan-1.1 {first cut fills an 11 x 5 core with two fillers} {
-    set plan [caparray_plan $base_sizes]
+    set plan [sakit::caparray::plan $base_sizes]
     list [dict get $plan core_columns] [dict get $plan core_rows] [dict get $plan fillers] \
         [dict get $plan columns] [dict get $plan rows]
 } {11 5 2 13 7}
 
 test plan-1.2 {every group keeps its count and every DAC unit appears once} {
-    set plan [caparray_plan $base_sizes]
+    set plan [sakit::caparray::plan $base_sizes]
     set names {}
     foreach cell [core_cells $plan] {
         if {[string match D* [lindex $cell 2]]} {
@@ -80,11 +80,11 @@ test plan-1.2 {every group keeps its count and every DAC unit appears once} {
 } {15 23 15 2 36}
 
 test plan-1.3 {first cut centroids coincide with the array centre} {
-    expr {[largest_offset [caparray_plan $base_sizes]] < 1e-9}
+    expr {[largest_offset [sakit::caparray::plan $base_sizes]] < 1e-9}
 } 1
 
 test plan-1.4 {fillers sit on the core boundary} {
-    set plan [caparray_plan $base_sizes]
+    set plan [sakit::caparray::plan $base_sizes]
     set misplaced 0
     foreach cell [core_cells $plan] {
         lassign $cell i j code
@@ -96,7 +96,7 @@ test plan-1.4 {fillers sit on the core boundary} {
 } 0
 
 test plan-1.5 {DAC units of the first cut stay off the core boundary} {
-    set plan [caparray_plan $base_sizes]
+    set plan [sakit::caparray::plan $base_sizes]
     set outside 0
     foreach cell [core_cells $plan] {
         lassign $cell i j code
@@ -108,12 +108,12 @@ test plan-1.5 {DAC units of the first cut stay off the core boundary} {
 } {0 1}
 
 test plan-1.6 {pitches follow the unit size} {
-    set plan [caparray_plan $base_sizes]
+    set plan [sakit::caparray::plan $base_sizes]
     list [dict get $plan pitch_x] [dict get $plan pitch_y]
 } {7.55 8.15}
 
 test plan-1.7 {the first two DAC units are mirror images} {
-    set plan [caparray_plan $base_sizes]
+    set plan [sakit::caparray::plan $base_sizes]
     foreach cell [core_cells $plan] {
         lassign $cell i j code
         set at($code) [list [expr {$i - 6}] [expr {$j - 3}]]
@@ -126,56 +126,56 @@ test plan-1.7 {the first two DAC units are mirror images} {
 # Core size and its limits
 
 test core-2.1 {three units fill one row, at the 3:1 side limit} {
-    caparray_core {1 1 1}
+    sakit::caparray::core {1 1 1}
 } {3 1}
 
 test core-2.2 {four units would pass the side limit in one row, so two rows} {
-    caparray_core {1 1 2}
+    sakit::caparray::core {1 1 2}
 } {2 2}
 
 test core-2.3 {odd counts take odd sides over a smaller even grid} {
-    caparray_core {15 15 23}
+    sakit::caparray::core {15 15 23}
 } {11 5}
 
 test core-2.4 {even counts may take an even side} {
-    caparray_core {16 16 24}
+    sakit::caparray::core {16 16 24}
 } {8 7}
 
 test core-2.5 {list order, greater first} {
-    caparray_before {2 1} {1 2}
+    sakit::caparray::before {2 1} {1 2}
 } 0
 
 test core-2.6 {list order, smaller first} {
-    caparray_before {1 2} {2 1}
+    sakit::caparray::before {1 2} {2 1}
 } 1
 
 test core-2.7 {list order, equal lists} {
-    caparray_before {1 2} {1 2}
+    sakit::caparray::before {1 2} {1 2}
 } 0
 
 test core-2.8 {candidates by area, a later 3 x 3 ahead of 5 x 2, and wide ahead of tall} {
-    lrange [caparray_cores {3 3 2}] 0 3
+    lrange [sakit::caparray::cores {3 3 2}] 0 3
 } {{4 2} {2 4} {3 3} {5 2}}
 
 test core-2.13 {twelve fillers fill the twelve boundary cells of 5 x 3, fifteen do not fit 6 x 3} {
-    set cores [caparray_cores {1 1 1}]
+    set cores [sakit::caparray::cores {1 1 1}]
     list [expr {{5 3} in $cores}] [expr {{6 3} in $cores}] [expr {{2 4} in $cores}]
 } {1 0 1}
 
 test core-2.9 {one filler cannot be centred} {
-    caparray_centrable {15 15 18} 7 7
+    sakit::caparray::centrable {15 15 18} 7 7
 } 0
 
 test core-2.10 {no filler and two fillers can} {
-    list [caparray_centrable {15 15 19} 7 7] [caparray_centrable {15 15 17} 7 7]
+    list [sakit::caparray::centrable {15 15 19} 7 7] [sakit::caparray::centrable {15 15 17} 7 7]
 } {1 1}
 
 test core-2.11 {an even side refuses an odd count and takes even ones} {
-    list [caparray_centrable {15 15 10} 8 5] [caparray_centrable {16 16 24} 8 7]
+    list [sakit::caparray::centrable {15 15 10} 8 5] [sakit::caparray::centrable {16 16 24} 8 7]
 } {0 1}
 
 test core-2.12 {with one filler on 7 x 7, the planner goes on to a centred core} {
-    set plan [caparray_plan {unit_w 5.95 unit_l 5.95 cs 15 dac 15 ci 18}]
+    set plan [sakit::caparray::plan {unit_w 5.95 unit_l 5.95 cs 15 dac 15 ci 18}]
     list [dict get $plan core_columns] [dict get $plan core_rows] [dict get $plan fillers] \
         [expr {[largest_offset $plan] < 0.01}]
 } {11 5 7 1}
@@ -200,7 +200,7 @@ test inner-3.3 {one filler leaves a single cell that no centred assignment takes
         lappend ys [expr {2 * ($k / 5) - 2}]
         lappend edge [expr {$k % 5 == 0 || $k / 5 == 0 || $k % 5 == 4 || $k / 5 == 2}]
     }
-    caparray_assign $group {5 3 6} 5 3 $xs $ys $edge 1 0
+    sakit::caparray::assign $group {5 3 6} 5 3 $xs $ys $edge 1 0
 } -returnCodes error -result {fillers off the centre}
 
 # Core of 5 x 5 with every cell free, for the cut triple
@@ -218,7 +218,7 @@ proc free_5x5 {} {
 
 test inner-3.4 {a cut triple puts the DAC side inside and both sides sum to zero} {
     lassign [free_5x5] xs ys inner pairs
-    lassign [caparray_couple [lrepeat 25 ""] $xs $ys $inner $inner $pairs 1] side other
+    lassign [sakit::caparray::couple [lrepeat 25 ""] $xs $ys $inner $inner $pairs 1] side other
     set sums {}
     foreach cells [list $side $other] {
         set x 0
@@ -238,10 +238,10 @@ test inner-3.4 {a cut triple puts the DAC side inside and both sides sum to zero
 
 test inner-3.5 {no inner triple for the DAC is an error} -body {
     lassign [free_5x5] xs ys inner pairs
-    caparray_couple [lrepeat 25 ""] $xs $ys [lrepeat 25 0] [lrepeat 25 0] $pairs 1
+    sakit::caparray::couple [lrepeat 25 ""] $xs $ys [lrepeat 25 0] [lrepeat 25 0] $pairs 1
 } -returnCodes error -result {no zero-sum triple left}
 
-# Column tallies for caparray_widest: S, DAC and I units in each column
+# Column tallies for sakit::caparray::widest: S, DAC and I units in each column
 proc tally {columns} {
     set i 0
     foreach column $columns {
@@ -251,7 +251,7 @@ proc tally {columns} {
         set ::count(2,$i) $c
         incr i
     }
-    return [caparray_widest $i ::count]
+    return [sakit::caparray::widest $i ::count]
 }
 
 test inner-3.6 {widest column first} {
@@ -268,13 +268,13 @@ test inner-3.8 {two columns equally wide} {
 
 test inner-3.9 {a DAC pair stacked in the middle column moves out to an S pair} {
     set group {0 1 2 2 1 2 2 1 0}
-    set spread [caparray_spread $group 3 [lrepeat 9 1] [lrepeat 9 1]]
-    list $spread [caparray_sums $spread {-2 0 2 -2 0 2 -2 0 2} {-2 -2 -2 0 0 0 2 2 2}]
+    set spread [sakit::caparray::spread $group 3 [lrepeat 9 1] [lrepeat 9 1]]
+    list $spread [sakit::caparray::sums $spread {-2 0 2 -2 0 2 -2 0 2} {-2 -2 -2 0 0 0 2 2 2}]
 } {{1 0 2 2 1 2 2 0 1} {0 0 0 0 0 0}}
 
 test inner-3.10 {a DAC pair does not move to cells on the boundary} {
     set inner {0 1 0 0 1 0 0 1 0}
-    caparray_spread {0 1 2 2 1 2 2 1 0} 3 $inner $inner
+    sakit::caparray::spread {0 1 2 2 1 2 2 1 0} 3 $inner $inner
 } {0 1 2 2 1 2 2 1 0}
 
 # Offsets where the counts do not allow a common centroid. Two single
@@ -282,7 +282,7 @@ test inner-3.10 {a DAC pair does not move to cells on the boundary} {
 # the offsets of the smallest core.
 
 test offset-4.1 {one unit each: Cs takes the centre and the others one pitch out} -body {
-    caparray_plan {unit_w 5.75 unit_l 5.75 cs 1 dac 1 ci 1}
+    sakit::caparray::plan {unit_w 5.75 unit_l 5.75 cs 1 dac 1 ci 1}
 } -returnCodes error -result {int1_caparray = unit_w 5.75 unit_l 5.75 cs 1 dac 1 ci 1: dac centroid 7.5500 um, ci centroid 7.5500 um off the array centre}
 
 proc offset_named {message name} {
@@ -297,54 +297,54 @@ proc offset_named {message name} {
 # or 2.8598 um. The single Ci unit sits half a row pitch (4.075 um) off.
 test offset-4.2 {swapping the Cs and Ci counts swaps the sizes of their offsets} {
     set codes {}
-    lappend codes [catch {caparray_plan {unit_w 5.75 unit_l 5.75 cs 3 dac 1 ci 1}} small_ci]
-    lappend codes [catch {caparray_plan {unit_w 5.75 unit_l 5.75 cs 1 dac 1 ci 3}} small_cs]
+    lappend codes [catch {sakit::caparray::plan {unit_w 5.75 unit_l 5.75 cs 3 dac 1 ci 1}} small_ci]
+    lappend codes [catch {sakit::caparray::plan {unit_w 5.75 unit_l 5.75 cs 1 dac 1 ci 3}} small_cs]
     list $codes [offset_named $small_ci cs] [offset_named $small_cs ci] [offset_named $small_ci ci] [offset_named $small_cs cs]
 } {{1 1} 2.8598 2.8598 4.0750 4.0750}
 
 test offset-4.3 {an odd filler count is balanced by three boundary fillers} {
-    set plan [caparray_plan {unit_w 5.75 unit_l 5.75 cs 15 dac 15 ci 22}]
+    set plan [sakit::caparray::plan {unit_w 5.75 unit_l 5.75 cs 15 dac 15 ci 22}]
     list [dict get $plan fillers] [expr {[largest_offset $plan] < 1e-9}]
 } {3 1}
 
 test offset-4.4 {an even side with odd counts leaves half a pitch over the count} {
-    lassign [caparray_arrange {13 17 7} 8 5 0] xs ys edge group sums
+    lassign [sakit::caparray::arrange {13 17 7} 8 5 0] xs ys edge group sums
     set odd {}
     foreach {x y} $sums {
         lappend odd [expr {$x % 2 != 0}]
     }
-    list [caparray_centrable {13 17 7} 8 5] $odd
+    list [sakit::caparray::centrable {13 17 7} 8 5] $odd
 } {0 {1 1 1}}
 
 test offset-4.5 {the same counts are centred on the next odd core} {
-    set plan [caparray_plan {unit_w 5.0 unit_l 5.0 cs 13 dac 17 ci 7}]
+    set plan [sakit::caparray::plan {unit_w 5.0 unit_l 5.0 cs 13 dac 17 ci 7}]
     list [dict get $plan core_columns] [dict get $plan core_rows] [expr {[largest_offset $plan] < 0.01}]
 } {9 5 1}
 
 test offset-4.6 {an offset just past 10 nm fails} -body {
-    caparray_check {cs 1} {cs {0.0 0.0} dac {0.0101 0.0} ci {0.0 0.0}}
+    sakit::caparray::check {cs 1} {cs {0.0 0.0} dac {0.0101 0.0} ci {0.0 0.0}}
 } -returnCodes error -result {int1_caparray = cs 1: dac centroid 0.0101 um off the array centre}
 
 test offset-4.7 {an offset just inside 10 nm passes} {
-    caparray_check {cs 1} {cs {0.0 0.0} dac {0.0 0.0099} ci {0.0 -0.0099}}
+    sakit::caparray::check {cs 1} {cs {0.0 0.0} dac {0.0 0.0099} ci {0.0 -0.0099}}
 } {}
 
 test offset-4.8 {the larger offset is named first, Ci larger} -body {
-    caparray_check {cs 1} {cs {0.5 0.0} dac {0.0 0.0} ci {0.0 0.7}}
+    sakit::caparray::check {cs 1} {cs {0.5 0.0} dac {0.0 0.0} ci {0.0 0.7}}
 } -returnCodes error -result {int1_caparray = cs 1: ci centroid 0.7000 um, cs centroid 0.5000 um off the array centre}
 
 test offset-4.9 {the larger offset is named first, Cs larger} -body {
-    caparray_check {cs 1} {cs {0.7 0.0} dac {0.0 0.0} ci {0.0 0.5}}
+    sakit::caparray::check {cs 1} {cs {0.7 0.0} dac {0.0 0.0} ci {0.0 0.5}}
 } -returnCodes error -result {int1_caparray = cs 1: cs centroid 0.7000 um, ci centroid 0.5000 um off the array centre}
 
 test offset-4.10 {a garbled offset fails} -body {
-    caparray_check {cs 1} {cs {0.0 0.0} dac {0.0} ci {0.0 0.0}}
+    sakit::caparray::check {cs 1} {cs {0.0 0.0} dac {0.0} ci {0.0 0.0}}
 } -returnCodes error -match glob -result {*}
 
 # Column pitch, at and past the room for bottom-plate tracks
 
 test pitch-5.1 {tracks of a narrow unit widen the column pitch} {
-    set plan [caparray_plan {unit_w 2 unit_l 2 cs 15 dac 15 ci 23}]
+    set plan [sakit::caparray::plan {unit_w 2 unit_l 2 cs 15 dac 15 ci 23}]
     set widest 0
     foreach nets [dict get $plan tracks] {
         set widest [expr {max($widest, [llength $nets])}]
@@ -353,7 +353,7 @@ test pitch-5.1 {tracks of a narrow unit widen the column pitch} {
 } {4 4.8}
 
 test pitch-5.2 {the plate sets the pitch when its tracks fit below it} {
-    set plan [caparray_plan {unit_w 2.4 unit_l 2 cs 2 dac 1 ci 3}]
+    set plan [sakit::caparray::plan {unit_w 2.4 unit_l 2 cs 2 dac 1 ci 3}]
     set widest 0
     foreach nets [dict get $plan tracks] {
         set widest [expr {max($widest, [llength $nets])}]
@@ -364,19 +364,19 @@ test pitch-5.2 {the plate sets the pitch when its tracks fit below it} {
 # Bad input
 
 test input-6.1 {a missing count is named} -body {
-    caparray_plan {unit_w 5.75 unit_l 5.75 cs 15 ci 23}
+    sakit::caparray::plan {unit_w 5.75 unit_l 5.75 cs 15 ci 23}
 } -returnCodes error -result {int1_caparray.dac = (missing): the capacitor array needs it}
 
 test input-6.2 {a garbled count is named} -body {
-    caparray_plan {unit_w 5.75 unit_l 5.75 cs fifteen dac 15 ci 23}
+    sakit::caparray::plan {unit_w 5.75 unit_l 5.75 cs fifteen dac 15 ci 23}
 } -returnCodes error -result {int1_caparray.cs = fifteen: not a positive number of kind int}
 
 test input-6.3 {a zero count is refused} -body {
-    caparray_plan {unit_w 5.75 unit_l 5.75 cs 15 dac 0 ci 23}
+    sakit::caparray::plan {unit_w 5.75 unit_l 5.75 cs 15 dac 0 ci 23}
 } -returnCodes error -result {int1_caparray.dac = 0: not a positive number of kind int}
 
 test input-6.4 {a negative unit width is refused} -body {
-    caparray_plan {unit_w -5.75 unit_l 5.75 cs 15 dac 15 ci 23}
+    sakit::caparray::plan {unit_w -5.75 unit_l 5.75 cs 15 dac 15 ci 23}
 } -returnCodes error -result {int1_caparray.unit_w = -5.75: not a positive number of kind real}
 
 test input-6.5 {a unit side 5 nm off the 10 nm grid is refused} -body {
@@ -390,21 +390,193 @@ test input-6.6 {the nearest sides on the grid pass} -body {
 # Schematic parameters
 
 test params-7.1 {parameters of 5.75 um units with the first-cut counts} {
-    set params [params_int1_caparray $base_sizes]
+    set params [params_int1_caparray [sakit::caparray::plan $base_sizes]]
     list [dict keys $params] [dict get $params CS] [dict get $params CI] \
         [dict get $params CD\[14..0\]] [dict get $params PBD lab]
 } {{CS CI {CD[14..0]} PBD} {w 5.75e-6 l 5.75e-6 m 15} {w 5.75e-6 l 5.75e-6 m 23} {name {CD[14..0]} w 5.75e-6 l 5.75e-6 m 1} {BD[14..0]}}
 
 test params-7.2 {eight DAC units rename the unit vector and its pin} {
-    set params [params_int1_caparray {unit_w 5 unit_l 5 cs 8 dac 8 ci 12}]
+    set params [params_int1_caparray [sakit::caparray::plan {unit_w 5 unit_l 5 cs 8 dac 8 ci 12}]]
     list [dict get $params CD\[14..0\] name] [dict get $params PBD lab] [dict get $params CS m]
 } {{CD[7..0]} {BD[7..0]} 8}
+
+# Plan file
+
+set first_cut {unit_w 6.1 unit_l 6.1 cs 15 dac 15 ci 23}
+set first_text [sakit::caparray::format [sakit::caparray::plan $first_cut] build/size/int1.tcl]
+
+proc round_trip {sizes} {
+    set plan [sakit::caparray::plan $sizes]
+    set path [makeFile [sakit::caparray::format $plan sizes.tcl] plan_[incr ::plan_count].tsv]
+    set back [sakit::caparray::read plan $path]
+    list [expr {$back eq $plan}] [sakit::caparray::sizes $back] \
+        [expr {[sakit::caparray::describe $back] eq [sakit::caparray::describe $plan]}]
+}
+
+# The first-cut plan file with the line LINE replaced by LINES (none
+# drops it), read back: line count and message, the path shown as PATH
+proc garbled {line lines} {
+    set text [split $::first_text \n]
+    set index [lsearch -exact $text $line]
+    if {$index < 0} {
+        return "no line $line"
+    }
+    set path [makeFile [join [lreplace $text $index $index {*}$lines] \n] garbled_[incr ::plan_count].tsv]
+    set message [sakit_error [list sakit::caparray::read plan $path]]
+    list [llength [split $message \n]] [string map [list $path PATH] $message]
+}
+
+test file-10.1 {the first-cut plan reads back as it was planned} {
+    round_trip $first_cut
+} {1 {unit_w 6.1 unit_l 6.1 cs 15 dac 15 ci 23} 1}
+
+test file-10.2 {a 7 x 7 plan with a filler triple reads back as it was planned} {
+    round_trip {unit_w 5.95 unit_l 5.95 cs 12 dac 15 ci 17}
+} {1 {unit_w 5.95 unit_l 5.95 cs 12 dac 15 ci 17} 1}
+
+test file-10.3 {records of the first-cut plan file} {
+    set lines [split $first_text \n]
+    set kinds {}
+    foreach line [lrange $lines 1 end] {
+        dict incr kinds [lindex [split $line \t] 0]
+    }
+    list [lindex $lines 0] [lrange $lines 1 3] [lindex $lines 26] [lindex $lines 37] \
+        [lrange $lines 40 41] [lindex $lines 51] [lindex $lines end] $kinds
+} [list {# Written by sakit plan from build/size/int1.tcl; rerun it rather than edit} \
+    [list "cell\tint1_caparray" "size\tunit_w\t6.1" "size\tunit_l\t6.1"] "value\tcolumns\t13" \
+    "offset\tcs\t0.000000\t0.000000" [list "track\t1\tBI" "track\t2\tBS\tBI\tBD14"] \
+    "unit\t0\t0\tring\tVSS" "unit\t6\t12\tring\tVSS" \
+    {cell 1 size 5 rule 19 value 11 offset 3 track 11 unit 91}]
+
+test file-10.4 {a missing plan file fails} {
+    set path [file join [temporaryDirectory] no_plan.tsv]
+    string map [list $path PATH] [sakit_error [list sakit::caparray::read plan $path]]
+} {plan = PATH: cannot be read}
+
+test file-10.5 {an unknown record fails} {
+    garbled "cell\tint1_caparray" [list "cell\tint1_caparray" "layer\tm5\t1"]
+} {1 {plan = PATH: line 3: unknown record layer}}
+
+test file-10.6 {an unknown record name is cut short} {
+    garbled "cell\tint1_caparray" [list "cell\tint1_caparray" "[string repeat x 200]\t1"]
+} [list 1 "plan = PATH: line 3: unknown record [string repeat x 37]..."]
+
+test file-10.7 {a repeated size fails} {
+    garbled "size\tcs\t15" [list "size\tcs\t15" "size\tcs\t15"]
+} {1 {plan = PATH: line 6: size cs is given twice}}
+
+test file-10.8 {a unit record one field short fails} {
+    garbled "unit\t0\t0\tring\tVSS" [list "unit\t0\t0\tring"]
+} {1 {plan = PATH: line 52: unit record of 4 fields, not 5 (unit 0 0 ring)}}
+
+test file-10.9 {a value record one field long fails} {
+    garbled "value\tswaps\t0" [list "value\tswaps\t0\t1"]
+} {1 {plan = PATH: line 32: value record of 4 fields, not 3 (value swaps 0 1)}}
+
+test file-10.10 {a missing offset fails} {
+    garbled "offset\tdac\t0.000000\t0.000000" {}
+} {1 {plan = PATH: no offset dac record}}
+
+test file-10.11 {a missing cell record fails} {
+    garbled "cell\tint1_caparray" {}
+} {1 {plan = PATH: no cell record}}
+
+test file-10.12 {a missing rule fails} {
+    garbled "rule\tpin_length\t1" {}
+} {1 {plan = PATH: no rule pin_length record}}
+
+test file-10.13 {a missing track fails} {
+    garbled "track\t11\tBI" {}
+} {1 {plan = PATH: no track 11 record}}
+
+test file-10.14 {an integer with a leading zero fails} {
+    garbled "value\tcolumns\t13" [list "value\tcolumns\t013"]
+} {1 {plan = PATH: line 27: value columns = 013 is not a whole number in decimal}}
+
+test file-10.15 {a hexadecimal count fails} {
+    garbled "size\tcs\t15" [list "size\tcs\t0xf"]
+} {1 {plan = PATH: line 5: size cs = 0xf is not a positive whole number in decimal}}
+
+test file-10.16 {an integer in exponent form fails} {
+    garbled "size\tdac\t15" [list "size\tdac\t1.5e1"]
+} {1 {plan = PATH: line 6: size dac = 1.5e1 is not a positive whole number in decimal}}
+
+test file-10.17 {a real in exponent form fails} {
+    garbled "value\tpitch_x\t7.9" [list "value\tpitch_x\t79e-1"]
+} {1 {plan = PATH: line 34: value pitch_x = 79e-1 is not a positive number in decimal}}
+
+test file-10.18 {a unit row with a leading zero fails} {
+    garbled "unit\t0\t0\tring\tVSS" [list "unit\t00\t0\tring\tVSS"]
+} {1 {plan = PATH: line 52: unit row or column 00 is not a whole number in decimal}}
+
+test file-10.19 {a zero count fails} {
+    garbled "size\tci\t23" [list "size\tci\t0"]
+} {1 {plan = PATH: line 7: size ci = 0 is not a positive whole number in decimal}}
+
+test file-10.20 {a hole in the unit grid fails} {
+    garbled "unit\t3\t4\tCs\tBS" {}
+} {1 {plan = PATH: unit 3 4 is missing}}
+
+test file-10.21 {a unit given twice fails} {
+    garbled "unit\t3\t4\tCs\tBS" [list "unit\t3\t4\tCs\tBS" "unit\t3\t4\tCs\tBS"]
+} {1 {plan = PATH: line 96: unit 3 4 is given twice}}
+
+test file-10.22 {a unit outside the grid fails} {
+    garbled "unit\t6\t12\tring\tVSS" [list "unit\t6\t12\tring\tVSS" "unit\t7\t0\tring\tVSS"]
+} {1 {plan = PATH: line 143: unit 7 0 is outside the 13 x 7 grid}}
+
+test file-10.23 {a Cs unit on the Ci net fails} {
+    garbled "unit\t1\t3\tCs\tBS" [list "unit\t1\t3\tCs\tBI"]
+} {1 {plan = PATH: line 68: unit 1 3 has net BI, which is not a net of group Cs}}
+
+test file-10.24 {a DAC net with a leading zero fails} {
+    garbled "unit\t4\t2\tDAC\tBD14" [list "unit\t4\t2\tDAC\tBD014"]
+} {1 {plan = PATH: line 106: unit 4 2 has net BD014, which is not a net of group DAC}}
+
+test file-10.25 {a DAC net past the DAC count fails} {
+    garbled "unit\t4\t2\tDAC\tBD14" [list "unit\t4\t2\tDAC\tBD15"]
+} {1 {plan = PATH: line 106: unit 4 2 has net BD15, past the 15 DAC units}}
+
+test file-10.26 {a DAC net given twice fails} {
+    garbled "unit\t4\t2\tDAC\tBD14" [list "unit\t4\t2\tDAC\tBD12"]
+} {1 {plan = PATH: line 107: unit 4 3 has net BD12, which another unit has}}
+
+test file-10.27 {an unknown group fails} {
+    garbled "unit\t1\t3\tCs\tBS" [list "unit\t1\t3\tCx\tBS"]
+} {1 {plan = PATH: line 68: unit 1 3 has group Cx, not one of Cs, DAC, Ci, filler, ring}}
+
+test file-10.28 {a filler on the dummy ring fails} {
+    garbled "unit\t0\t5\tring\tVSS" [list "unit\t0\t5\tfiller\tVSS"]
+} {1 {plan = PATH: line 57: unit 0 5 of group filler is on the dummy ring}}
+
+test file-10.29 {a Cs unit turned into Ci fails on the count} {
+    garbled "unit\t1\t3\tCs\tBS" [list "unit\t1\t3\tCi\tBI"]
+} {1 {plan = PATH: group Cs has 14 units, not the 15 sized}}
+
+test file-10.30 {a track that misses its column's net fails} {
+    garbled "track\t1\tBI" [list "track\t1\tBS"]
+} {1 {plan = PATH: line 41: track 1 has nets BS, its units give BI}}
+
+test file-10.31 {columns that do not match the core fail} {
+    garbled "value\tcolumns\t13" [list "value\tcolumns\t14"]
+} {1 {plan = PATH: value columns = 14, not core_columns 11 and the ring}}
+
+test file-10.32 {carriage returns are read as line ends} {
+    set path [makeFile [string map [list \n \r\n] $first_text] crlf.tsv]
+    expr {[sakit::caparray::read plan $path] eq [sakit::caparray::plan $first_cut]}
+} 1
+
+test file-10.33 {a control character in a value fails in one line} {
+    garbled "size\tcs\t15" [list "size\tcs\t1\x0b5"]
+} {1 {plan = PATH: line 5: size cs = 1?5 is not a positive whole number in decimal}}
 
 # Through the sakit command
 
 test command-8.1 {the netlist follows the DAC count} -body {
     set out [scratch netlist]
-    lassign [run_sakit netlist --sizes [file join $root tests cases int1_caparray_dac8.tcl] --out $out int1_caparray] code output
+    set sizes [file join $root tests cases int1_caparray_dac8.tcl]
+    run_sakit plan --sizes $sizes --out $out int1_caparray
+    lassign [run_sakit netlist --sizes $sizes --plan [file join $out plan] --out $out int1_caparray] code output
     set channel [open [file join $out spice int1_caparray.spice]]
     set text [read $channel]
     close $channel
@@ -432,37 +604,42 @@ test command-8.2 {an off-grid unit fails in one line and leaves the build as it 
     file delete -force $out
 } -result {1 {sakit: int1_caparray.unit_w = 5.755: must be on the 10 nm grid} earlier}
 
-test command-8.4 {counts that cannot be centred fail in one line and leave the netlist as it was} -body {
+# The plan refuses such counts
+test command-8.4 {counts that cannot be centred fail in one line and leave the plan as it was} -body {
     set out [scratch offcentre]
-    file mkdir [file join $out spice]
-    set earlier [file join $out spice int1_caparray.spice]
+    file mkdir [file join $out plan]
+    set earlier [file join $out plan int1_caparray.tsv]
     set channel [open $earlier w]
     puts -nonewline $channel earlier
     close $channel
-    lassign [run_sakit netlist --sizes [file join $root tests cases int1_caparray_single.tcl] --out $out int1_caparray] code output
-    set channel [open $earlier]
-    set kept [read $channel]
-    close $channel
-    list $code $output $kept
-} -cleanup {
-    file delete -force $out
-} -result {1 {sakit: cell = int1_caparray: its generator refused the sizes (int1_caparray = unit_w 5.95 unit_l 5.95 cs 1 dac 1 ci 1: dac centroid 7.7500 um, ci centroid 7.7500 um off the array centre)} earlier}
-
-test command-8.5 {counts that cannot be centred fail before Magic starts and leave the layout as it was} -body {
-    set out [scratch offcentre_layout]
-    file mkdir [file join $out gds]
-    set earlier [file join $out gds int1_caparray.gds]
-    set channel [open $earlier w]
-    puts -nonewline $channel earlier
-    close $channel
-    lassign [run_sakit layout --sizes [file join $root tests cases int1_caparray_single.tcl] --out $out int1_caparray] code output
+    lassign [run_sakit plan --sizes [file join $root tests cases int1_caparray_single.tcl] --out $out int1_caparray] code output
     set channel [open $earlier]
     set kept [read $channel]
     close $channel
     list $code $output $kept [glob -nocomplain -directory $out tmp]
 } -cleanup {
     file delete -force $out
-} -result {1 {sakit: cell = int1_caparray: its generator refused the sizes (int1_caparray = unit_w 5.95 unit_l 5.95 cs 1 dac 1 ci 1: dac centroid 7.7500 um, ci centroid 7.7500 um off the array centre)} earlier {}}
+} -result {1 {sakit: int1_caparray = unit_w 5.95 unit_l 5.95 cs 1 dac 1 ci 1: dac centroid 7.7500 um, ci centroid 7.7500 um off the array centre} earlier {}}
+
+# Those counts have no plan, so layout can only meet them with a plan
+# made from other sizes
+test command-8.5 {counts that cannot be centred fail before Magic starts and leave the layout as it was} -body {
+    set out [scratch offcentre_layout]
+    run_sakit plan --sizes [file join $root tests cases int1_first_cut.tcl] --out $out int1_caparray
+    file mkdir [file join $out gds]
+    set earlier [file join $out gds int1_caparray.gds]
+    set channel [open $earlier w]
+    puts -nonewline $channel earlier
+    close $channel
+    set sizes [file join $root tests cases int1_caparray_single.tcl]
+    lassign [run_sakit layout --sizes $sizes --plan [file join $out plan] --out $out int1_caparray] code output
+    set channel [open $earlier]
+    set kept [read $channel]
+    close $channel
+    list $code [string map [list $out OUT $sizes SIZES] $output] $kept [glob -nocomplain -directory $out tmp]
+} -cleanup {
+    file delete -force $out
+} -result {1 {sakit: plan = OUT/plan/int1_caparray.tsv: made with cs 15, but SIZES gives int1_caparray cs 1 (rerun sakit plan)} earlier {}}
 
 test command-8.3 {a garbled count fails in one line} -body {
     set out [scratch garbled]
@@ -504,7 +681,7 @@ proc centre_report {plan} {
 for {set cs 12} {$cs <= 20} {incr cs} {
     for {set ci 16} {$ci <= 32} {incr ci} {
         test centre-9.cs$cs.ci$ci "Cs $cs, 15 DAC units and Ci $ci share one centroid" \
-            -body "centre_report \[caparray_plan {unit_w 5.95 unit_l 5.95 cs $cs dac 15 ci $ci}\]" \
+            -body "centre_report \[sakit::caparray::plan {unit_w 5.95 unit_l 5.95 cs $cs dac 15 ci $ci}\]" \
             -result [list 1 $cs $ci 1 1 0 0]
     }
 }

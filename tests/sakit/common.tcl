@@ -84,9 +84,16 @@ proc circuit_with {section key value} {
     variant [file join $::root specs reference_circuit.tcl] [list $section $key] $value circuit
 }
 
-# Exit code, line count and output of a sakit run that should fail
+# Output without the progress lines of sakit system
+proc unprogressed {output} {
+    join [lsearch -all -inline -not -regexp [split $output \n] {^sakit: system: .* to go$}] \n
+}
+
+# Exit code, line count and output of a sakit run that should fail, with
+# the progress lines of a run that got under way left out
 proc failing {args} {
     lassign [run_sakit {*}$args] code output
+    set output [unprogressed $output]
     return [list $code [llength [split $output \n]] $output]
 }
 

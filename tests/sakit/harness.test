@@ -49,4 +49,9 @@ test harness-6 {a skipped test fails the run} -body {
     list $status [lindex $lines end]
 } -result {1 {tcltest: 1 passed, 1 failed}}
 
+test harness-7 {a suite that stops with an error fails the run, which goes on to the end} -body {
+    lassign [run_tree stopped {} {error "set-up failed"}] status lines
+    list $status [lindex $lines end]
+} -result {1 {tcltest: 0 passed, 1 failed}}
+
 cleanupTests

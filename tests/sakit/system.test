@@ -89,7 +89,7 @@ test loop-limits-1 {the edges that are allowed: 0 dBFS and exactly 10 in-band bi
 
 test loop-codes-2 {codes that cannot be written fail with one line} -body {
     lassign [failing loop --points 1024 --codes [file join [temporaryDirectory] no_such_folder codes.txt]] code lines output
-    list $code $lines [string match "*file = *codes.txt: cannot be written*" $output]
+    list $code $lines [string match "*codes = *codes.txt: folder * does not exist*" $output]
 } -result {1 1 1}
 
 # One short run serves the tests of the result below
@@ -103,8 +103,13 @@ test system-1 {a short sweep writes the result, the report and the table} -body 
     list $code [dict get $result sweep points] [dict get $result sweep seed] [dict get $result prototype osr] \
         [dict get $result coefficients a] [llength $rows] [llength [split [lindex $rows 0] \t]] \
         [string match "*thesis prototype (section 3.3): 112 dB at -1.5 dBFS*not gated*" $output] \
-        [file exists [file join $out tmp]] [glob -nocomplain -directory [file join $out tmp] *]
-} -result {0 2048 3 96 {1.0 1.0} 41 4 1 1 {}}
+        [file exists [file join $out tmp]]
+} -result {0 2048 3 96 {1.0 1.0} 41 4 1 0}
+
+test progress-1 {the short run prints a line for each sweep level and search step, ending with none to go} -body {
+    set lines [lsearch -all -inline -regexp [split $output \n] {^sakit: system: }]
+    list [llength $lines] [lindex $lines 0] [lindex $lines end]
+} -result {176 {sakit: system: OSR 32 sweep at -60.0 dBFS, 1 of 1819 loop runs done, 1818 to go} {sakit: system: search step pooled over 32 seeds, 1819 of 1819 loop runs done, 0 to go}}
 
 test system-2 {the result and the report hold every part of the system layer} -body {
     set parts {}

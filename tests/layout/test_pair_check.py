@@ -4,20 +4,23 @@ import unittest
 import checking
 from checking import ROOT, kit_layer_file
 
+import caparray_layouts  # noqa: E402
 import pair_layouts  # noqa: E402
 
 REAL_CELL = os.path.join(ROOT, "build", "gds", "int1_pair.gds")
 
 
 def setUpModule():
-    checking.CheckCase.scratch = checking.make_scratch("layout-check-")
+    checking.CheckCase.scratch = checking.make_scratch("pair-check-")
 
 
 def tearDownModule():
     checking.remove_scratch(checking.CheckCase.scratch)
 
 
-class LayoutCheckCase(checking.CheckCase):
+class PairCheckCase(checking.CheckCase):
+    program = "pair_check"
+
     def draw(self, **options):
         path = os.path.join(self.folder(), "int1_pair.gds")
         pair_layouts.draw(path, **options)
@@ -33,7 +36,7 @@ class LayoutCheckCase(checking.CheckCase):
         self.assertEqual(result.code, 0 if ring and centroid and rows else 1, str(result))
 
 
-class GuardRing(LayoutCheckCase):
+class GuardRing(PairCheckCase):
     def test_clean_pair_passes(self):
         result = self.check(self.draw())
         self.assertVerdicts(result, True, True, True)
@@ -118,7 +121,7 @@ class GuardRing(LayoutCheckCase):
         self.assertInputError(self.check(self.draw(ptap=False)), "ring")
 
 
-class Centroid(LayoutCheckCase):
+class Centroid(PairCheckCase):
     def offset(self, dx, dy):
         return self.check(self.draw(shift={"A": (dx, dy)}))
 
@@ -177,7 +180,7 @@ class Centroid(LayoutCheckCase):
         self.assertVerdicts(self.check(self.draw(lengths=longer)), True, True, True)
 
 
-class RowDummies(LayoutCheckCase):
+class RowDummies(PairCheckCase):
     def test_each_missing_end_dummy_fails(self):
         cases = (
             ((".ABBAD", "DBAABD"), "row 1 left end on INP"),
@@ -216,8 +219,12 @@ class RowDummies(LayoutCheckCase):
         self.assertIn("4 dummy gates with gate, source and drain on BODY", line)
 
 
-class Inputs(checking.FileInputs, LayoutCheckCase):
+class Inputs(checking.FileInputs, PairCheckCase):
     cell = "int1_pair"
+    other_cell = "int1_caparray"
+
+    def draw_other(self, path):
+        caparray_layouts.draw(path)
 
     def test_missing_top_cell(self):
         self.assertInputError(self.check("--cell", "int1_ota", self.draw()), "cell")
@@ -268,7 +275,7 @@ class Inputs(checking.FileInputs, LayoutCheckCase):
         self.assertIn("Metal2.text", result.errors[0])
 
 
-class RealCell(LayoutCheckCase):
+class RealCell(PairCheckCase):
     def setUp(self):
         if not os.path.isfile(REAL_CELL):
             self.fail("build/gds/int1_pair.gds is missing (run make first)")

@@ -18,7 +18,9 @@ The first cut from the architecture's budget stays in `tests/cases/int1_first_cu
     make bench    # time one 65536-sample loop run and its FFT, one table sweep and one sizing
     make doc      # plots of doc/system.md and doc/devices.md (needs gnuplot)
 
-`make` runs `bin/sakit gmid` once per corner and device (`make -j4 gmid` runs them side by side) and `bin/sakit mismatch`, which write `build/gmid/`. It runs `bin/sakit system`, which writes `build/system/reference.tcl` (the result that later steps read), a text report and the SQNR table, then `bin/sakit size`, which writes `build/size/int1.tcl` and rewrites the system result with the sized table, and `bin/sakit loads`, which writes `build/size/int1_loads.spice`. It also runs `bin/sakit layout` (Magic with the kit's device generators writes `build/gds/CELL.gds`) and `bin/sakit netlist` (xschem netlists the schematic with the same sizes as literal values into `build/spice/CELL.spice`, which LVS reads). `bin/sakit help` lists the commands and options.
+`make` runs `bin/sakit gmid` once per corner and device (`make -j4 gmid` runs them side by side) and `bin/sakit mismatch`, which write `build/gmid/`. It runs `bin/sakit system`, which writes `build/system/reference.tcl` (the result that later steps read), a text report and the SQNR table, then `bin/sakit size`, which writes `build/size/int1.tcl` and rewrites the system result with the sized table, and `bin/sakit loads`, which writes `build/size/int1_loads.spice`. It also runs `bin/sakit plan`, which decides where every unit of the capacitor array goes and writes `build/plan/int1_caparray.tsv`, then `bin/sakit layout` (Magic with the kit's device generators writes `build/gds/CELL.gds`, the array from its plan) and `bin/sakit netlist` (xschem netlists the schematic with the same sizes as literal values into `build/spice/CELL.spice`, which LVS reads). `bin/sakit help` lists the commands and options.
+
+Every command checks its inputs and its output folder before it starts work, and refuses bad input in one line that names the option or key and its value. Numbers are read in decimal only (Tcl would take 040 as octal). A run works in a scratch folder in `build/tmp` and moves its outputs into place only when all of them are written, so a failed run leaves earlier results as they were. The scratch folder of a failed run is kept and named in the error, and that of a run that worked is removed. No output may name an input or another output. `sakit system` prints a progress line for each sweep level and search step, and refuses a run of more than 50 million loop samples (see `sakit help`).
 
 ## What it needs
 
@@ -43,4 +45,4 @@ Sign-off is the `signoff` command, configured in `signoff/int1.toml`, which incl
 
 The specification's load_minmax_swap fault is two `[[fault]]` entries, one patch planted in the configuration table and one where the loads file is written (`tests/faults/`). Each is caught by the independent numpy check (`make check-loads`).
 
-Our own layout check (`sakit/layout_check.py`) reads the GDS of either drawn cell. On int1_pair it confirms that the ntap ring is closed around every gate and the ptap ring around it, that each ring has contacts on all four sides and closed Metal1 and is on its net (BODY and VSS), that the centroids of INP and INN coincide within 10 nm, that every row ends in a dummy and that every dummy has its gate, source and drain on BODY. On int1_caparray it confirms that the centroids of Cs, the DAC group and Ci each lie within 10 nm of the array centre and that a ring of dummies on VSS closes around every active unit.
+Our own layout checks read the GDS of one drawn cell each, with their shared GDS helpers in `sakit/layout_gds.py`. On int1_pair (`sakit/pair_check.py`) it confirms that the ntap ring is closed around every gate and the ptap ring around it, that each ring has contacts on all four sides and closed Metal1 and is on its net (BODY and VSS), that the centroids of INP and INN coincide within 10 nm, that every row ends in a dummy and that every dummy has its gate, source and drain on BODY. On int1_caparray (`sakit/caparray_check.py`) it confirms that the centroids of Cs, the DAC group and Ci each lie within 10 nm of the array centre, that a ring of dummies on VSS closes around every active unit and, given the plan, that every unit sits where the plan puts it with its bottom plate on the plan's net.

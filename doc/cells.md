@@ -20,7 +20,9 @@ The pair sits in its own N-well, closed by an ntap ring (BODY), with a ptap ring
 
 One side's capacitor array of cap_cmim units of 5.95 um x 5.95 um. In the kit's ngspice model a unit is 54.1 fF at the typical corner and moves by 0.9 and 1.1 times at cap_bcs and cap_wcs (tests unitcap-1 and unitcap-2, an AC run of one unit at 1 MHz). Cs (15 units in parallel), the 15 DAC units and Ci (23 units in parallel) are interleaved in an 11 x 5 core, with two filler dummies and one ring of dummy units around it. The centroids of Cs, of the DAC group and of Ci fall on the array centre. The DAC units are kept off the core boundary to even out the top-plate parasitic between them, and D0 and D1, the first units of the thermometer code, are mirror images.
 
-The planner puts each group on the centre exactly or refuses the counts. A group of odd count can only be centred along odd sides, and a single filler can never be, so the core is the smallest one within 1:3 whose sides and filler count allow it. Fillers go on the boundary in mirror pairs (plus one zero-sum triple for an odd count), the odd groups take the centre cell and zero-sum triples, and everything else is dealt in mirror pairs. Counts that no core can centre (for example Cs, DAC and Ci of one unit each) fail in `sakit layout` and `sakit netlist` with the offset of each group named. Every count set that sizing may choose, Cs from 12 to 20 and Ci from 16 to 32 with the DAC at 15, is centred exactly (tests centre-9 in `tests/sakit/caparray.test`). In six of them on a 7 x 7 core (Cs 12 with Ci 17 or 19, Cs 13 with Ci 16 or 18, Cs 14 with Ci 17, Cs 15 with Ci 16) two or three DAC units sit next to a filler, because a filler triple leaves too few clean mirror pairs inside.
+The planner puts each group on the centre exactly or refuses the counts. A group of odd count can only be centred along odd sides, and a single filler can never be, so the core is the smallest one within 1:3 whose sides and filler count allow it. Fillers go on the boundary in mirror pairs (plus one zero-sum triple for an odd count), the odd groups take the centre cell and zero-sum triples, and everything else is dealt in mirror pairs. Counts that no core can centre (for example Cs, DAC and Ci of one unit each) fail in `sakit plan` with the offset of each group named. Every count set that sizing may choose, Cs from 12 to 20 and Ci from 16 to 32 with the DAC at 15, is centred exactly (tests centre-9 in `tests/sakit/caparray.test`). In six of them on a 7 x 7 core (Cs 12 with Ci 17 or 19, Cs 13 with Ci 16 or 18, Cs 14 with Ci 17, Cs 15 with Ci 16) two or three DAC units sit next to a filler, because a filler triple leaves too few clean mirror pairs inside.
+
+The planner is its own step, `sakit plan` (`sakit/caparray.tcl`). It prints the arrangement and the centroid offsets, and writes `build/plan/int1_caparray.tsv` with the drawing rules, the pitches and each unit's row, column, group and net. `sakit layout` draws from that file and `sakit netlist` takes its counts from it, both refusing a plan made from other sizes, and the layout check compares the GDS with it, so the arrangement is decided once. The integrator's two mirrored arrays and the later tunable loop's arrays will come from the same planner.
 
 Every active unit's top plate is on TOP, which goes to the OTA's virtual-ground input, so the bottom plates take the switch and output nodes.
 
