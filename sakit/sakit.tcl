@@ -91,7 +91,8 @@ Options:
 
 Numbers in options and data files are written in decimal: 040 and 0x800
 are refused, because Tcl would read them as octal and hex. No output may
-name an input or another output.
+name an input or another output, apart from the system result that sakit
+size rewrites with the sized table.
 
 Cells: int1_pair int1_caparray
 }

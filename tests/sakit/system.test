@@ -106,6 +106,11 @@ test system-1 {a short sweep writes the result, the report and the table} -body 
         [file exists [file join $out tmp]]
 } -result {0 2048 3 96 {1.0 1.0} 41 4 1 0}
 
+test oneline-3 {a whole system result given as a specification is one short line} -body {
+    lassign [failing loop --spec [file join $out system reference.tcl]] code lines message
+    list $code $lines [string match "sakit: spec = *...: unknown key" $message] [expr {[string length $message] < 120}]
+} -result {1 1 1 1}
+
 test progress-1 {the short run prints a line for each sweep level and search step, ending with none to go} -body {
     set lines [lsearch -all -inline -regexp [split $output \n] {^sakit: system: }]
     list [llength $lines] [lindex $lines 0] [lindex $lines end]
