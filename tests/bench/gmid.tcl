@@ -5,7 +5,7 @@ package require sakit
 
 set limits [file join $root signoff int1.limits.toml]
 file mkdir [file join $root build tmp]
-set out [sakit::layout::scratch [file join $root build tmp] bench-gmid]
+set out [sakit::output::scratch [file join $root build tmp] bench-gmid]
 
 set device [lindex [sakit::gmid::devices] 0]
 set start [clock milliseconds]

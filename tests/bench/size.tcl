@@ -12,7 +12,7 @@ foreach path [list $system [file join $gmid mismatch.tcl]] {
     }
 }
 file mkdir [file join $root build tmp]
-set out [sakit::layout::scratch [file join $root build tmp] bench-size]
+set out [sakit::output::scratch [file join $root build tmp] bench-size]
 file mkdir [file join $out system]
 file copy $system [file join $out system reference.tcl]
 
