@@ -212,6 +212,12 @@ test oneline-2 {a system result given as a specification is one short line} -bod
     list $code $lines $matched [expr {[string length $output] < 120}]
 } -result {1 1 1 1}
 
+test oneline-4 {a value with an unbalanced quote or brace is cut as text} -body {
+    lappend ::auto_path [file join $::root sakit]
+    package require sakit
+    join [list [sakit::short "\"abc"] [sakit::short "a \{b\n c"] [string length [sakit::short [string repeat "x " 50]]]] |
+} -result "\"abc|a \{b c|40"
+
 # Kits
 
 test kit-3 {layout refuses an installed kit that Sakit does not draw with, before Magic} -body {
