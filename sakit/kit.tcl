@@ -34,15 +34,15 @@ proc sakit::kit::serves {root kit command cells} {
     if {$name ni $served} {
         sakit::fail "kit = $name: Sakit draws with the device generators and symbols of [join $served {, }] only"
     }
+    set generators {}
+    if {$command eq "layout"} {
+        foreach file [glob -nocomplain -directory [file join [dict get $kit path] libs.tech magic] *.tcl] {
+            append generators [sakit::readtext kit $file]
+        }
+    }
     foreach cell $cells {
         if {$command eq "layout"} {
-            set source [file join $root layout $cell.tcl]
-            set text [sakit::readtext cell $source]
-            set library [file join [dict get $kit path] libs.tech magic]
-            set generators {}
-            foreach file [glob -nocomplain -directory $library *.tcl] {
-                append generators [sakit::readtext kit $file]
-            }
+            set text [sakit::readtext cell [file join $root layout $cell.tcl]]
             foreach generator [lsort -unique [regexp -all -inline {sg13g2::[A-Za-z0-9_]+} $text]] {
                 if {![regexp "proc ${generator}_draw\\M" $generators]} {
                     sakit::fail "kit = $name: has no Magic generator $generator, which $cell is drawn with"

@@ -284,8 +284,12 @@ proc sakit::dispatch {root argv} {
                 cells {}]]
             set sizespath [dict get $settings sizes]
             set sizes [sakit::sizes::read $sizespath]
-            set cells [sakit::sizes::cells $sizes [dict get $settings cells]]
-            sakit::layout::plan $sizes $sizespath [dict get $settings cells] [dict get $settings out]
+
+            # named cells are checked against the sizes file; with none
+            # named, the plan step takes the planned ones
+            set cells [dict get $settings cells]
+            sakit::sizes::cells $sizes $cells
+            sakit::layout::plan $sizes $sizespath $cells [dict get $settings out]
         }
         system {
             set settings [sakit::options $args [dict create \
