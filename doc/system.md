@@ -172,7 +172,7 @@ The first integrator's input-referred noise in band (thesis section 3.9, eqs. 3.
 | OTA in phase 2 (β 0.277, C_L 2.48 pF, γ = 2/3 and α = 1.5 estimated) | 7.713e-10 | 82.18 dB |
 | total | 1.987e-9 | 78.07 dB |
 
-That gives Cs = 0.852 pF, a DAC unit of 56.79 fF and Ci = 1.306 pF. One grid step smaller (6.05 µm) misses 78 dB. The architecture's estimate was 0.81 pF and 54 fF, and the first-cut capacitor array is still drawn at 5.95 µm until sizing takes these numbers over. Test ktc-1 holds each term against a hand calculation written out in the test, and ktc-2 shows that a factor of 2 in any term fails it.
+That gives Cs = 0.852 pF, a DAC unit of 56.79 fF and Ci = 1.306 pF. One grid step smaller (6.05 µm) misses 78 dB. The architecture's estimate was 0.81 pF and 54 fF, and the array is drawn at 6.10 µm. Test ktc-1 holds each term against a hand calculation written out in the test, and ktc-2 shows that a factor of 2 in any term fails it.
 
 ## Configurations and C_L/β
 
